@@ -1,0 +1,469 @@
+"""Exact periodic steady state of the five-path switched network [R4, R6].
+
+The network (single-ended nodes, one LO period T = 1/f_lo of ten phases):
+
+* ten hold nodes bbkp, bbkn (k = 0..4): a floating hold capacitor C_hold between
+  bbkp and bbkn, and the next stage's load C_L from each pin to ground;
+* six tap-line nodes ap, an, bp, bn, cp, cn: C_line to ground, driven through the
+  tap's output resistance R_th from the Thevenin source +-g_X u / 2 (g_X: gain
+  from the source EMF u to tap X's open-circuit differential output, complex,
+  given per tone so that the front end's roll-off is in it);
+* sixty switches of resistance R_on, phase s closing six of them per the switch
+  map ("+" straight: ap -> bbkp, an -> bbkn; "-" crossed: ap -> bbkn, an -> bbkp).
+
+Nodal equations, C x' = -G(t) x + b u(t), with G(t) piecewise constant between
+the phase edges. For u(t) = Re{U exp(j w t)}, w = 2 pi (n f_lo + f_if), the
+response is Re{x}, x(t) = exp(j w t) q(t) with q T-periodic:
+
+    C q' = -(G_i + j w C) q + b U            on interval i.
+
+Nodes without capacitance (C_line = 0) are algebraic and are eliminated per
+interval (Kron reduction). Each interval is propagated exactly by one matrix
+exponential (Van Loan) of the augmented system, which also integrates the
+baseband Fourier kernel:
+
+    expm([[F + j W I, I], [0, 0]] h) = [[exp((F + j W I) h), int_0^h exp((F + j W I) s) ds], [0, I]],
+    F = [[A_i, B_i], [0, 0]],  W = n w_lo,
+
+and q(T) = q(0) closes the period. The IF output of path k is the Fourier
+coefficient of its differential hold voltage that lands on +f_if,
+
+    c_k = (1/T) int_0^T exp(j n w_lo t) (q_bbkp(t) - q_bbkn(t)) dt,
+
+a peak phasor with the convention of kabir.measure: the baseband of path k is
+Re{c_k exp(j w_if t)} (time origin: the start of slot 0; u's phase at t = 0).
+For n = 1 path k leads path 0 by +72k degrees; in general by n * 72k degrees (the
+network is invariant under a shift of two slots that moves path k to path k+1).
+
+In the limit a = T_slot / (2 (R_th + R_on) C_hold) -> 0 with no line capacitance
+the hold voltage follows the averaged equation
+
+    (C_hold + C_L/2) v' = (LO_eff(t) u(t) - d(t) v) / (2 (R_th + R_on)),
+
+LO_eff = sum over the path's slots of +-g_X, d = 1 while connected; so
+
+    c_k(n) = W_k(n) U / (d_avg + j w_if 2 (R_th + R_on) (C_hold + C_L/2)),
+
+with W_k(n) the weighted-pulse coefficient (`weighted_pulse_coefficient`).
+"""
+
+from __future__ import annotations
+
+import argparse
+import dataclasses
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+import scipy.linalg
+import scipy.optimize
+
+__all__ = [
+    "TAPS",
+    "PHI",
+    "SWITCH_MAP",
+    "Network",
+    "baseband",
+    "hrr_db",
+    "cg",
+    "a_factor",
+    "with_a",
+    "compensation",
+    "weighted_pulse_coefficient",
+    "path_slots",
+    "gain_error_hrr_db",
+    "main",
+]
+
+TAPS = ("A", "B", "C")
+NPATH = 5
+NPHASE = 10
+PHI = 2.0 * math.cos(math.pi / 5)  # 1.6180339887: B/A weight that nulls n = 3 and 7
+
+# Switch map: SWITCH_MAP[tap][s] = "p<path><sign>" (architecture, switch map).
+SWITCH_MAP = {
+    "A": ("p0+", "p3-", "p1+", "p4-", "p2+", "p0-", "p3+", "p1-", "p4+", "p2-"),
+    "B": ("p4+", "p2-", "p0+", "p3-", "p1+", "p4-", "p2+", "p0-", "p3+", "p1-"),
+    "C": ("p3+", "p1-", "p4+", "p2-", "p0+", "p3-", "p1+", "p4-", "p2+", "p0-"),
+}
+
+
+def _parse_entry(entry: str):
+    """'p3-' -> (3, -1)."""
+    if len(entry) != 3 or entry[0] != "p" or entry[2] not in "+-" or not entry[1].isdigit():
+        raise ValueError(f"bad switch map entry {entry!r}")
+    path = int(entry[1])
+    if path >= NPATH:
+        raise ValueError(f"switch map entry {entry!r} names path {path}")
+    return path, (1 if entry[2] == "+" else -1)
+
+
+@dataclass
+class Network:
+    """The switched network at one operating point (defaults: nominal at typical).
+
+    r_on: one value, or an array [phase s][tap A/B/C][line side p/n] (10 x 3 x 2)
+    of the sixty switch resistances; side p is the switch on the tap's p line.
+    edges: None (ideal: phase s on over [sT/10, (s+1)T/10)) or (rise[10], fall[10])
+    in seconds, taken modulo T; a phase whose fall precedes its rise wraps around.
+    g: per tap, a (complex) gain or a dict {harmonic n: gain}.
+    k_a, k_c: load factors of taps A and C (R_th and gain of the tap both scale).
+    """
+
+    f_lo: float = 300e6
+    f_if: float = 15e6
+    r_th: dict = field(default_factory=lambda: {"A": 400.0, "B": 400.0, "C": 400.0})
+    c_line: dict = field(default_factory=lambda: {"A": 150e-15, "B": 150e-15, "C": 150e-15})
+    r_on: object = 130.0
+    c_hold: float = 2.6e-12
+    c_load: float = 0.5e-12
+    edges: object = None
+    g: dict = field(default_factory=lambda: {"A": 2.0, "B": 2.0 * PHI, "C": 2.0})
+    k_a: float = 1.0
+    k_c: float = 1.0
+    switch_map: dict = field(default_factory=lambda: dict(SWITCH_MAP))
+
+    @property
+    def period(self) -> float:
+        return 1.0 / self.f_lo
+
+    def load_factor(self, tap: str) -> float:
+        return {"A": self.k_a, "B": 1.0, "C": self.k_c}[tap]
+
+    def tap_gain(self, tap: str, n: int) -> complex:
+        g = self.g[tap]
+        if isinstance(g, dict):
+            if n not in g:
+                raise ValueError(f"no gain given for tap {tap} at harmonic {n}")
+            g = g[n]
+        return complex(g) * self.load_factor(tap)
+
+    def tap_rth(self, tap: str) -> float:
+        return float(self.r_th[tap]) * self.load_factor(tap)
+
+    def switch_r(self) -> np.ndarray:
+        r = np.asarray(self.r_on, dtype=float)
+        if r.ndim == 0:
+            r = np.full((NPHASE, 3, 2), float(r))
+        if r.shape != (NPHASE, 3, 2):
+            raise ValueError(f"r_on must be a scalar or 10 x 3 x 2, got shape {r.shape}")
+        if np.any(r <= 0):
+            raise ValueError("switch resistances must be positive")
+        return r
+
+    def phase_edges(self):
+        """(rise[10], fall[10]) in [0, T)."""
+        T = self.period
+        if self.edges is None:
+            s = np.arange(NPHASE)
+            return s * T / NPHASE, ((s + 1) % NPHASE) * T / NPHASE
+        rise, fall = (np.mod(np.asarray(e, dtype=float), T) for e in self.edges)
+        if rise.shape != (NPHASE,) or fall.shape != (NPHASE,):
+            raise ValueError("edges must be (rise[10], fall[10])")
+        return rise, fall
+
+    def switches(self):
+        """List of (phase s, tap index, line side, tap node, hold node, R)."""
+        r = self.switch_r()
+        out = []
+        for ti, tap in enumerate(TAPS):
+            row = self.switch_map[tap]
+            if len(row) != NPHASE:
+                raise ValueError(f"switch map row {tap} has {len(row)} entries")
+            for s, entry in enumerate(row):
+                path, sign = _parse_entry(entry)
+                for side in (0, 1):
+                    hold_side = side if sign > 0 else 1 - side
+                    out.append((s, ti, side, _tap_node(ti, side), _bb_node(path, hold_side), r[s, ti, side]))
+        return out
+
+
+def _bb_node(k, side):
+    return 2 * k + side
+
+
+def _tap_node(ti, side):
+    return 2 * NPATH + 2 * ti + side
+
+
+NNODE = 2 * NPATH + 2 * len(TAPS)
+
+
+def _is_on(rise, fall, t):
+    """Phase on over [rise, fall), wrapping past T when fall < rise."""
+    if rise < fall:
+        return rise <= t < fall
+    return t >= rise or t < fall
+
+
+def _intervals(net: Network):
+    """Split one period at every edge: list of (t_start, length, phases on)."""
+    T = net.period
+    rise, fall = net.phase_edges()
+    if np.any(np.isclose(rise, fall, rtol=0, atol=1e-9 * T)):
+        raise ValueError("a phase has zero width (rise equals fall modulo T)")
+    cuts = np.unique(np.concatenate(([0.0, T], rise, fall)))
+    out = []
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        if b - a <= 1e-12 * T:
+            continue
+        m = 0.5 * (a + b)
+        on = [s for s in range(NPHASE) if _is_on(rise[s], fall[s], m)]
+        out.append((a, b - a, frozenset(on)))
+    return out
+
+
+def _matrices(net: Network, n: int):
+    """Capacitance matrix, base conductance matrix, source vector (U = 1)."""
+    if net.c_hold <= 0 or net.c_load <= 0:
+        raise ValueError("c_hold and c_load must be positive")
+    C = np.zeros((NNODE, NNODE))
+    for k in range(NPATH):
+        p, q = _bb_node(k, 0), _bb_node(k, 1)
+        C[p, p] += net.c_hold + net.c_load
+        C[q, q] += net.c_hold + net.c_load
+        C[p, q] -= net.c_hold
+        C[q, p] -= net.c_hold
+    G = np.zeros((NNODE, NNODE))
+    b = np.zeros(NNODE, dtype=complex)
+    for ti, tap in enumerate(TAPS):
+        rth = net.tap_rth(tap)
+        g = net.tap_gain(tap, n)
+        cl = float(net.c_line[tap])
+        if rth <= 0 or cl < 0:
+            raise ValueError(f"tap {tap}: R_th must be positive and C_line not negative")
+        for side, sgn in ((0, 0.5), (1, -0.5)):
+            i = _tap_node(ti, side)
+            C[i, i] += cl
+            G[i, i] += 1.0 / rth
+            b[i] = sgn * g / rth
+    return C, G, b
+
+
+def _stamp(G, i, j, r):
+    y = 1.0 / r
+    G[i, i] += y
+    G[j, j] += y
+    G[i, j] -= y
+    G[j, i] -= y
+
+
+def _state(net: Network, n: int):
+    """Per-interval exact propagators: list of (t_i, h, Phi_i, Psi_i), dynamic node list."""
+    if int(n) != n or n < 1:
+        raise ValueError(f"harmonic index must be a positive integer, got {n!r}")
+    n = int(n)
+    C, G0, b = _matrices(net, n)
+    w = 2 * np.pi * (n * net.f_lo + net.f_if)
+    W = 2 * np.pi * n * net.f_lo  # Fourier kernel exp(+j n w_lo t): lands on +f_if
+    dyn = [i for i in range(NNODE) if np.any(C[i] != 0)]
+    alg = [i for i in range(NNODE) if i not in dyn]
+    Cd_inv = np.linalg.inv(C[np.ix_(dyn, dyn)])
+    sw = net.switches()
+    N = len(dyn)
+    steps = []
+    for t0, h, on in _intervals(net):
+        G = G0.copy()
+        for s, _, _, i, j, r in sw:
+            if s in on:
+                _stamp(G, i, j, r)
+        M = G + 1j * w * C
+        Mdd = M[np.ix_(dyn, dyn)]
+        beta = b[dyn]
+        if alg:
+            Maa_inv = np.linalg.inv(M[np.ix_(alg, alg)])
+            Mda = M[np.ix_(dyn, alg)]
+            Mdd = Mdd - Mda @ Maa_inv @ M[np.ix_(alg, dyn)]
+            beta = beta - Mda @ Maa_inv @ b[alg]
+        F = np.zeros((N + 1, N + 1), dtype=complex)
+        F[:N, :N] = -Cd_inv @ Mdd
+        F[:N, N] = Cd_inv @ beta
+        big = np.zeros((2 * (N + 1), 2 * (N + 1)), dtype=complex)
+        big[: N + 1, : N + 1] = F + 1j * W * np.eye(N + 1)
+        big[: N + 1, N + 1 :] = np.eye(N + 1)
+        E = scipy.linalg.expm(big * h)
+        Phi = E[: N + 1, : N + 1] * np.exp(-1j * W * h)
+        Psi = E[: N + 1, N + 1 :] * np.exp(1j * W * t0)
+        steps.append((Phi, Psi))
+    return steps, dyn
+
+
+def baseband(net: Network, n: int) -> np.ndarray:
+    """IF peak phasors c_k (k = 0..4) of the differential hold voltages, per volt of
+    source EMF at n*f_lo + f_if (phase referred to t = 0, the start of slot 0)."""
+    steps, dyn = _state(net, n)
+    N = len(dyn)
+    P = np.eye(N + 1, dtype=complex)
+    for Phi, _ in steps:
+        P = Phi @ P
+    q0 = np.linalg.solve(np.eye(N) - P[:N, :N], P[:N, N])
+    xi = np.concatenate((q0, [1.0]))
+    acc = np.zeros(N + 1, dtype=complex)
+    for Phi, Psi in steps:
+        acc += Psi @ xi
+        xi = Phi @ xi
+    coef = acc[:N] * net.f_lo  # (1/T) * integral
+    pos = {node: i for i, node in enumerate(dyn)}
+    return np.array([coef[pos[_bb_node(k, 0)]] - coef[pos[_bb_node(k, 1)]] for k in range(NPATH)])
+
+
+def hrr_db(net: Network, n: int):
+    """Harmonic rejection of harmonic n, per path and worst (lowest): (worst, per-path)."""
+    c1 = np.abs(baseband(net, 1))
+    cn = np.abs(baseband(net, n))
+    with np.errstate(divide="ignore"):
+        per = 20 * np.log10(c1) - 20 * np.log10(cn)
+    return float(np.min(per)), per
+
+
+def cg(net: Network):
+    """Gain from source EMF to differential baseband at f_lo + f_if: (worst dB, per-path dB)."""
+    per = 20 * np.log10(np.abs(baseband(net, 1)))
+    return float(np.min(per)), per
+
+
+def _r_total(net: Network) -> float:
+    """Mean uncompensated tap resistance plus mean switch resistance."""
+    return float(np.mean([net.r_th[t] for t in TAPS]) + np.mean(net.switch_r()))
+
+
+def a_factor(net: Network) -> float:
+    """a = T_slot / (2 (R_th + R_on) C_hold): the fraction of the way to its tap that
+    a hold capacitor moves in one slot (R_th, R_on: means, uncompensated)."""
+    return (net.period / NPHASE) / (2 * _r_total(net) * net.c_hold)
+
+
+def with_a(net: Network, a: float) -> Network:
+    """A copy of net with C_hold set for the given a."""
+    return dataclasses.replace(net, c_hold=(net.period / NPHASE) / (2 * _r_total(net) * a))
+
+
+def compensation(net: Network, harmonics=(3, 7)):
+    """Load factors (k_a, k_c) of taps A and C that null HRR3 and HRR7 of path 0.
+
+    Least squares over the real and imaginary parts of c_0(n) / c_0(1) for n in
+    `harmonics`, everything else of `net` fixed; returns real factors.
+    """
+
+    def resid(k):
+        trial = dataclasses.replace(net, k_a=k[0], k_c=k[1])
+        c1 = baseband(trial, 1)[0]
+        out = []
+        for n in harmonics:
+            r = baseband(trial, n)[0] / c1
+            out += [r.real, r.imag]
+        return np.array(out)
+
+    sol = scipy.optimize.least_squares(
+        resid, x0=[1.0, 1.0], bounds=([0.5, 0.5], [2.0, 2.0]), xtol=1e-14, ftol=1e-14, gtol=1e-14
+    )
+    if not sol.success:
+        raise RuntimeError(f"compensation solve failed: {sol.message}")
+    return float(sol.x[0]), float(sol.x[1])
+
+
+def path_slots(path: int, switch_map=SWITCH_MAP):
+    """[(phase s, tap, sign)] of the slots that connect `path` (from the switch map)."""
+    out = []
+    for tap in TAPS:
+        for s, entry in enumerate(switch_map[tap]):
+            p, sign = _parse_entry(entry)
+            if p == path:
+                out.append((s, tap, sign))
+    return sorted(out)
+
+
+def weighted_pulse_coefficient(n, weights, path=0, edges=None, period=1.0, switch_map=SWITCH_MAP):
+    """Fourier coefficient W(n) = (1/T) int_0^T LO_eff(t) exp(+j 2 pi n t / T) dt
+    of the effective LO of `path`: +-w_X over each slot where it meets tap X.
+
+    weights: (w_A, w_B, w_C) or {tap: w}. edges: None (ideal slots) or
+    (rise[10], fall[10]) in the units of `period`. For path 0 (A, B, C straight
+    on slots 0, 2, 4, crossed on 5, 7, 9) and ideal slots,
+
+        W(n) = (1 - (-1)^n) exp(j pi n / 2) sin(pi n / 10) / (pi n)
+               * (w_B + w_A exp(-j 72 n deg) + w_C exp(+j 72 n deg)),
+
+    which for weights 1 : 1.618 : 1 is 2 j^n sin(pi n/10)/(pi n) (1.618 + 2 cos 72n deg)
+    for odd n: zero for n = 3, 7 and every even n. Path k carries exp(+j 72 n k deg) W_0(n).
+    """
+    if not isinstance(weights, dict):
+        weights = dict(zip(TAPS, weights))
+    T = float(period)
+    if edges is None:
+        s = np.arange(NPHASE)
+        rise, fall = s * T / NPHASE, (s + 1) * T / NPHASE
+    else:
+        rise, fall = (np.mod(np.asarray(e, dtype=float), T) for e in edges)
+    theta = 2 * np.pi * n / T
+    total = 0j
+    for s, tap, sign in path_slots(path, switch_map):
+        r, f = rise[s], fall[s]
+        if f <= r:
+            f += T
+        total += sign * weights[tap] * (np.exp(1j * theta * f) - np.exp(1j * theta * r)) / (1j * theta * T)
+    return complex(total)
+
+
+def gain_error_hrr_db(n: int, eps: float, b_weight: float = PHI) -> float:
+    """HRR_n of every path, a -> 0, no line charge, tap A's gain off by (1 + eps).
+
+    With weights (1 + eps) : b : 1 the effective LO of path 0 has (ideal slots)
+
+        W(n) = 2 j^n sin(pi n/10)/(pi n) * (b + 2 cos(72 n deg) + eps exp(-j 72 n deg))
+
+    for odd n, and path k only adds the phase exp(j 72 n k deg), so all paths share
+
+        HRR_n = 20 log10( n sin(pi/10) |b + 2 cos 72 deg + eps exp(-j 72 deg)|
+                          / ( |sin(pi n/10)| |b + 2 cos(72 n deg) + eps exp(-j 72 n deg)| ) ).
+
+    For b = 1.618... and n = 3 or 7 the bracket below is eps exp(-j 72 n deg) alone:
+    HRR_3 ~ 20 log10(2.56 / |eps|), HRR_7 ~ 20 log10(5.98 / |eps|).
+    """
+
+    def bracket(m):
+        ang = np.radians(72.0 * m)
+        return b_weight + 2 * np.cos(ang) + eps * np.exp(-1j * ang)
+
+    num = n * math.sin(math.pi / 10) * abs(bracket(1))
+    den = abs(math.sin(math.pi * n / 10)) * abs(bracket(n))
+    return 20 * math.log10(num / den)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(
+        prog="python3 -m kabir.closedform",
+        description="Hold factor, HRR3/HRR7 before and after the A/C load compensation, "
+        "for the nominal network at typical.",
+    )
+    ap.add_argument("--lo", type=float, default=300e6, help="LO frequency, Hz")
+    ap.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
+    args = ap.parse_args(argv)
+    net = Network(f_lo=args.lo, f_if=args.f_if)
+    h3, _ = hrr_db(net, 3)
+    h7, _ = hrr_db(net, 7)
+    k_a, k_c = compensation(net)
+    comp = dataclasses.replace(net, k_a=k_a, k_c=k_c)
+    c3, _ = hrr_db(comp, 3)
+    c7, _ = hrr_db(comp, 7)
+    g, _ = cg(net)
+    gc, _ = cg(comp)
+    lines = [
+        ("a", a_factor(net)),
+        ("hrr3_uncomp_db", h3),
+        ("hrr7_uncomp_db", h7),
+        ("k_a", k_a),
+        ("k_c", k_c),
+        ("hrr3_comp_db", c3),
+        ("hrr7_comp_db", c7),
+        ("network_gain_uncomp_db", g),
+        ("network_gain_comp_db", gc),
+    ]
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
