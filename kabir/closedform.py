@@ -103,8 +103,9 @@ def _parse_entry(entry: str):
 class Network:
     """The switched network at one operating point (defaults: nominal at typical).
 
-    r_on: one value, or an array [phase s][tap A/B/C][line side p/n] (10 x 3 x 2)
-    of the sixty switch resistances; side p is the switch on the tap's p line.
+    r_on: one value, or the sixty switch resistances as an array [phase s][tap A/B/C]
+    [line side p/n] (10 x 3 x 2, or 60 values in that order); side p is the switch
+    on the tap's p line (ap -> bbkp if straight, ap -> bbkn if crossed).
     edges: None (ideal: phase s on over [sT/10, (s+1)T/10)) or (rise[10], fall[10])
     in seconds, taken modulo T; a phase whose fall precedes its rise wraps around.
     g: per tap, a (complex) gain or a dict {harmonic n: gain}.
@@ -146,8 +147,10 @@ class Network:
         r = np.asarray(self.r_on, dtype=float)
         if r.ndim == 0:
             r = np.full((NPHASE, 3, 2), float(r))
-        if r.shape != (NPHASE, 3, 2):
-            raise ValueError(f"r_on must be a scalar or 10 x 3 x 2, got shape {r.shape}")
+        elif r.size == NPHASE * 3 * 2:
+            r = r.reshape(NPHASE, 3, 2)  # [phase s][tap][line side], C order
+        else:
+            raise ValueError(f"r_on must be a scalar or 10 x 3 x 2 (60 values), got shape {r.shape}")
         if np.any(r <= 0):
             raise ValueError("switch resistances must be positive")
         return r
@@ -249,43 +252,56 @@ def _stamp(G, i, j, r):
     G[j, i] -= y
 
 
+def _interval_system(M, b, Cd_inv, dyn, alg):
+    """A_i, B_i of q' = A_i q + B_i U on the dynamic nodes, from
+    C q' = -M q + b U with M = G_i + j w C; the algebraic nodes (no capacitance,
+    so their rows of M are those of G_i) are eliminated: q_a = M_aa^-1 (b_a U - M_ad q_d)."""
+    Mdd = M[np.ix_(dyn, dyn)]
+    beta = b[dyn]
+    if alg:
+        Mda = M[np.ix_(dyn, alg)]
+        Maa_inv = np.linalg.inv(M[np.ix_(alg, alg)])
+        Mdd = Mdd - Mda @ Maa_inv @ M[np.ix_(alg, dyn)]
+        beta = beta - Mda @ Maa_inv @ b[alg]
+    return -Cd_inv @ Mdd, Cd_inv @ beta
+
+
+def _propagators(A, B, W, t0, h):
+    """Exact propagation of xi = [q; U] over [t0, t0 + h] (Van Loan):
+    Phi = exp(F h) and Psi = int_0^h exp(j W (t0 + s)) exp(F s) ds, F = [[A, B], [0, 0]]."""
+    N = A.shape[0]
+    F = np.zeros((N + 1, N + 1), dtype=complex)
+    F[:N, :N] = A
+    F[:N, N] = B
+    big = np.zeros((2 * (N + 1), 2 * (N + 1)), dtype=complex)
+    big[: N + 1, : N + 1] = F + 1j * W * np.eye(N + 1)
+    big[: N + 1, N + 1 :] = np.eye(N + 1)
+    E = scipy.linalg.expm(big * h)
+    Phi = E[: N + 1, : N + 1] * np.exp(-1j * W * h)
+    Psi = E[: N + 1, N + 1 :] * np.exp(1j * W * t0)
+    return Phi, Psi
+
+
 def _state(net: Network, n: int):
-    """Per-interval exact propagators: list of (t_i, h, Phi_i, Psi_i), dynamic node list."""
+    """Per-interval propagators [(Phi_i, Psi_i)] over one period, and the dynamic nodes."""
     if int(n) != n or n < 1:
         raise ValueError(f"harmonic index must be a positive integer, got {n!r}")
     n = int(n)
     C, G0, b = _matrices(net, n)
-    w = 2 * np.pi * (n * net.f_lo + net.f_if)
+    w = 2 * np.pi * (n * net.f_lo + net.f_if)  # input tone
     W = 2 * np.pi * n * net.f_lo  # Fourier kernel exp(+j n w_lo t): lands on +f_if
     dyn = [i for i in range(NNODE) if np.any(C[i] != 0)]
     alg = [i for i in range(NNODE) if i not in dyn]
     Cd_inv = np.linalg.inv(C[np.ix_(dyn, dyn)])
     sw = net.switches()
-    N = len(dyn)
     steps = []
     for t0, h, on in _intervals(net):
         G = G0.copy()
         for s, _, _, i, j, r in sw:
             if s in on:
                 _stamp(G, i, j, r)
-        M = G + 1j * w * C
-        Mdd = M[np.ix_(dyn, dyn)]
-        beta = b[dyn]
-        if alg:
-            Maa_inv = np.linalg.inv(M[np.ix_(alg, alg)])
-            Mda = M[np.ix_(dyn, alg)]
-            Mdd = Mdd - Mda @ Maa_inv @ M[np.ix_(alg, dyn)]
-            beta = beta - Mda @ Maa_inv @ b[alg]
-        F = np.zeros((N + 1, N + 1), dtype=complex)
-        F[:N, :N] = -Cd_inv @ Mdd
-        F[:N, N] = Cd_inv @ beta
-        big = np.zeros((2 * (N + 1), 2 * (N + 1)), dtype=complex)
-        big[: N + 1, : N + 1] = F + 1j * W * np.eye(N + 1)
-        big[: N + 1, N + 1 :] = np.eye(N + 1)
-        E = scipy.linalg.expm(big * h)
-        Phi = E[: N + 1, : N + 1] * np.exp(-1j * W * h)
-        Psi = E[: N + 1, N + 1 :] * np.exp(1j * W * t0)
-        steps.append((Phi, Psi))
+        A, B = _interval_system(G + 1j * w * C, b, Cd_inv, dyn, alg)
+        steps.append(_propagators(A, B, W, t0, h))
     return steps, dyn
 
 
@@ -294,10 +310,10 @@ def baseband(net: Network, n: int) -> np.ndarray:
     source EMF at n*f_lo + f_if (phase referred to t = 0, the start of slot 0)."""
     steps, dyn = _state(net, n)
     N = len(dyn)
-    P = np.eye(N + 1, dtype=complex)
+    P = np.eye(N + 1, dtype=complex)  # one period: xi(T) = P xi(0)
     for Phi, _ in steps:
         P = Phi @ P
-    q0 = np.linalg.solve(np.eye(N) - P[:N, :N], P[:N, N])
+    q0 = np.linalg.solve(np.eye(N) - P[:N, :N], P[:N, N])  # q(T) = q(0), U = 1
     xi = np.concatenate((q0, [1.0]))
     acc = np.zeros(N + 1, dtype=complex)
     for Phi, Psi in steps:

@@ -161,8 +161,7 @@ def envelope(t, vk_list, lo_period):
     cum = np.concatenate(([0.0], np.cumsum(0.5 * (mag[1:] + mag[:-1]) * np.diff(t))))
     lo = np.clip(t - lo_period / 2, t[0], t[-1])
     hi = np.clip(t + lo_period / 2, t[0], t[-1])
-    span = hi - lo
-    return np.where(span > 0, (np.interp(hi, t, cum) - np.interp(lo, t, cum)) / np.where(span > 0, span, 1.0), mag)
+    return (np.interp(hi, t, cum) - np.interp(lo, t, cum)) / (hi - lo)
 
 
 def settle_time(t, env, t_start, tol_db=1.0, final_window=20e-9):

@@ -54,7 +54,7 @@ def _read_line(data: bytes, pos: int):
 
 
 def _parse_plot(path, data: bytes, pos: int):
-    """Parse one plot starting at byte `pos`; return (plot dict, position after it)."""
+    """Parse one plot starting at byte `pos`; return (vectors, position after it)."""
     header = {}
     names: list[str] = []
     nvars = npoints = None
@@ -140,8 +140,7 @@ def _parse_plot(path, data: bytes, pos: int):
         m = re.fullmatch(r"v\(([^(),]+)\)", name)
         if m and m.group(1) not in plot:
             plot[m.group(1)] = plot[name]
-    plot_info = {"plotname": header.get("Plotname", ""), "npoints": npoints}
-    return plot, plot_info, pos
+    return plot, pos
 
 
 def _header_int(path, key, value):
@@ -202,7 +201,7 @@ def read_raw(path, plot: int = -1) -> dict[str, np.ndarray]:
     while pos < len(data) and data[pos:].strip():
         while data[pos : pos + 1] in (b"\n", b"\r", b" ", b"\t"):
             pos += 1
-        p, _, pos = _parse_plot(path, data, pos)
+        p, pos = _parse_plot(path, data, pos)
         plots.append(p)
     try:
         return plots[plot]

@@ -1,0 +1,70 @@
+* noise: noise figure, an ESTIMATE from .noise (stretch row)
+*
+* ngspice has no periodic noise analysis and its devices are silent in transient,
+* so the noise figure of this clocked circuit is estimated from small-signal .noise
+* of the front end, not measured on the mixing circuit:
+*  - the analog level biased and idle (bias_en high, clock gate closed, all switches
+*    off, so the taps see their real load), RF from the 50 ohm source through the
+*    100 pF block;
+*  - output: tap B's differential output. Its output noise density S(f) is taken at
+*    the RF frequencies that fold onto IF through the path's effective LO,
+*    f_n = n LO + IF for n = 1, 5, 9, 11, 15 (odd n not nulled by the taps; even n
+*    cancel differentially);
+*  - folding: each is weighted by the effective LO's harmonic weight relative to the
+*    fundamental, h_n = |sin(pi n/10)/n (1.618 + 2 cos(72 n deg))| / 0.691, so
+*    F = sum_n h_n^2 S(f_n) / (|G(f_1)|^2 4 k T 50 ohm), with G the gain from the
+*    source EMF to tap B's output (a DSB figure: the signal and each noise band are
+*    taken in one sideband);
+*  - left out: the switches' and hold capacitors' own noise, the taps' independent
+*    noise combining in power rather than in amplitude, and tap A's and C's lower
+*    gain. Figure: nf_db.
+
+.param flo=300e6 fif=15e6
+
+Vdd vdd 0 {vdd}
+Vemf emf 0 DC 0 AC 1
+Rsrc emf rfs 50
+Cblk rfs rf_in 100p
+Vhi thi 0 {vdd}
+* Controls: bias on, ring loaded, clock gate closed, clk5 held low through 50 ohm.
+Rclk5 0 clk5 50
+xana vdd 0 rf_in clk5 thi thi 0
++ thi 0 0 0 thi 0 0 0 thi 0 0 0 thi 0 0 0
++ bb0p bb0n bb1p bb1n bb2p bb2n bb3p bb3n bb4p bb4n kabir_fold_analog
+Cl0p bb0p 0 0.5p
+Cl0n bb0n 0 0.5p
+Cl1p bb1p 0 0.5p
+Cl1n bb1n 0 0.5p
+Cl2p bb2p 0 0.5p
+Cl2n bb2n 0 0.5p
+Cl3p bb3p 0 0.5p
+Cl3n bb3n 0 0.5p
+Cl4p bb4p 0 0.5p
+Cl4n bb4n 0 0.5p
+* Absolute temperature of the run, for 4kTR.
+Btk tk 0 V = temper + 273.15
+
+.control
+op
+let tkel = v(tk)
+let kb = 1.380649e-23
+let ssrc = 4*kb*tkel*50
+let fsum = 0
+let g1sq = 0
+foreach n 1 5 9 11 15
+  let fn = $n*300e6 + 15e6
+  noise v(xana.bp, xana.bn) vemf lin 1 $&fn $&fn
+  setplot previous
+  let son = onoise_spectrum[0]^2
+  let sinp = inoise_spectrum[0]^2
+  let hn = abs(sin(pi*$n/10)/$n*(1.618 + 2*cos(72*$n*pi/180)))/0.69098
+  if $n = 1
+    let g1sq = son/sinp
+  end
+  let fsum = fsum + hn^2*son
+  setplot const
+end
+let nf = 10*log10(fsum/(g1sq*ssrc))
+echo "nf_db = $&nf"
+.endc
+.end

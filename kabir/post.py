@@ -1,0 +1,226 @@
+"""Bench post-processors: figures from the benches' raw files.
+
+    python3 -m kabir.post mixer  [--lo 300e6] [--if 15e6] [--emf 0.02] [--raw FILE]
+    python3 -m kabir.post enable [--lo 300e6] [--raw FILE]
+    python3 -m kabir.post iip3   [--lo 300e6] [--f1 15e6] [--f2 22.5e6] [--pin-dbm -25] [--raw FILE]
+
+The raw file defaults to $SIGNOFF_DIR/<bench>.raw. Figures are printed one per
+line as ``name = number``, with information lines (worst path indices) in the
+same form. Any failure (missing or garbled raw file, missing vector, window off
+the data, wrong LO period) prints a message on stderr, no figure, and exits 1.
+
+Vectors (lower case, bare or as v(name)):
+  mixer.raw : time, bb0p..bb4n, ph0, tone, vdd, idd
+  enable.raw: time, en, bb0p..bb4n, vdd
+  iip3.raw  : time, bb0p..bb4n, ph0, vdd
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import measure as m
+from .raw import RawError, read_raw
+
+SETTLE = 100e-9  # settling after the phases start or a tone changes, s
+PERIOD_TOL = 0.01  # ph0 period must match 1/LO within 1 %
+TONES = (1, 3, 7)  # harmonic index of the RF tone: LO+IF, 3LO+IF, 7LO+IF
+
+
+class PostError(Exception):
+    """A bench result that cannot be measured."""
+
+
+def vector(vecs: dict, name: str) -> np.ndarray:
+    """The vector `name`, bare or as v(name)."""
+    for key in (name, f"v({name})"):
+        if key in vecs:
+            return np.real(np.asarray(vecs[key]))
+    raise PostError(f"missing vector {name!r} in the raw file")
+
+
+def paths(vecs: dict) -> list[np.ndarray]:
+    """Differential baseband v(bbkp) - v(bbkn) of the five paths."""
+    return [vector(vecs, f"bb{k}p") - vector(vecs, f"bb{k}n") for k in range(m.NPATH)]
+
+
+def supply(vecs: dict) -> float:
+    """Supply voltage: median of the vdd vector."""
+    vdd = float(np.median(vector(vecs, "vdd")))
+    if not vdd > 0:
+        raise PostError(f"supply voltage {vdd:g} V is not positive")
+    return vdd
+
+
+def phase_start(vecs: dict, lo: float) -> float:
+    """First rising crossing of ph0 through vdd/2; checks every ph0 period against 1/lo."""
+    t = vector(vecs, "time")
+    ph0 = vector(vecs, "ph0")
+    tc = m.rising_crossings(t, ph0, supply(vecs) / 2)
+    if tc.size < 2:
+        raise PostError(f"ph0 has {tc.size} rising crossings of vdd/2: the phases do not run")
+    periods = np.diff(tc)
+    bad = np.abs(periods * lo - 1.0) > PERIOD_TOL
+    if np.any(bad):
+        i = int(np.argmax(bad))
+        raise PostError(
+            f"ph0 period {periods[i] * 1e9:.4f} ns at {tc[i] * 1e9:.3f} ns does not match "
+            f"1/LO = {1e9 / lo:.4f} ns within {PERIOD_TOL:.0%}"
+        )
+    return float(tc[0])
+
+
+def tone_start(t: np.ndarray, tone: np.ndarray, n: int) -> float:
+    """Time the tone marker steps to n (t[0] if it starts there): entry into n +- 0.5."""
+    near = np.abs(tone - n) <= 0.5
+    if not np.any(near):
+        raise PostError(f"tone marker never reaches {n}")
+    i = int(np.argmax(near))
+    if i == 0:
+        return float(t[0])
+    level = n - 0.5 if tone[i - 1] < n else n + 0.5
+    return float(t[i - 1] + (t[i] - t[i - 1]) * (level - tone[i - 1]) / (tone[i] - tone[i - 1]))
+
+
+def _bins(t, vk, t0, period, mbin=1):
+    try:
+        return np.array([m.tone_bin(t, v, t0, period, mbin) for v in vk])
+    except ValueError as e:
+        raise PostError(str(e)) from None
+
+
+def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, float]]:
+    """phase_err_deg, cg_db, hrr3_db, hrr7_db, pdc_mw (and the worst paths)."""
+    t = vector(vecs, "time")
+    tone = vector(vecs, "tone")
+    vk = paths(vecs)
+    t_ph = phase_start(vecs, lo)
+    period = 1.0 / f_if
+    X = {}
+    starts = {}
+    for n in TONES:
+        t0 = max(tone_start(t, tone, n), t_ph) + SETTLE
+        inside = (t >= t0) & (t <= t0 + period)
+        if np.any(np.abs(tone[inside] - n) > 0.5):
+            raise PostError(f"tone marker leaves {n} inside its window [{t0:.4g}, {t0 + period:.4g}] s")
+        X[n] = _bins(t, vk, t0, period)
+        starts[n] = t0
+    perr, k_perr = m.phase_err_deg(X[1])
+    cg, k_cg = m.cg_db(X[1], emf)
+    h3, k_h3 = m.hrr_db(X[1], X[3])
+    h7, k_h7 = m.hrr_db(X[1], X[7])
+    try:
+        p = m.window_mean(t, vector(vecs, "vdd") * vector(vecs, "idd"), starts[1], period)
+    except ValueError as e:
+        raise PostError(str(e)) from None
+    if not p > 0:
+        raise PostError(f"supply power {p:g} W is not positive: idd must be the current into the IP")
+    return [
+        ("phase_err_deg", perr),
+        ("cg_db", cg),
+        ("hrr3_db", h3),
+        ("hrr7_db", h7),
+        ("pdc_mw", p * 1e3),
+        ("worst_path_phase", k_perr),
+        ("worst_path_cg", k_cg),
+        ("worst_path_hrr3", k_h3),
+        ("worst_path_hrr7", k_h7),
+    ]
+
+
+def enable(vecs: dict, lo: float, tol_db: float = 1.0, final_window: float = 20e-9):
+    """settle_ns: from en rising through vdd/2 to the envelope's last entry into +-1 dB."""
+    t = vector(vecs, "time")
+    vdd = supply(vecs)
+    try:
+        t_en = m.first_crossing(t, vector(vecs, "en"), vdd / 2, rising=True)
+        env = m.envelope(t, paths(vecs), 1.0 / lo)
+        settle = m.settle_time(t, env, t_en, tol_db=tol_db, final_window=final_window)
+        final = m.window_mean(t, env, t[-1] - final_window, final_window)
+    except ValueError as e:
+        raise PostError(str(e)) from None
+    return [("settle_ns", settle * 1e9), ("t_en_ns", t_en * 1e9), ("final_envelope_mv", final * 1e3)]
+
+
+def iip3(vecs: dict, lo: float, f1: float, f2: float, pin_dbm: float):
+    """iip3_dbm = pin + (P_fund - P_im3)/2, worst (lowest) path; IM3 the larger of 2f1-f2, 2f2-f1."""
+    if not 0 < f1 < f2:
+        raise PostError(f"need 0 < f1 < f2, got f1 = {f1:g}, f2 = {f2:g}")
+    df = f2 - f1
+    m1, m2 = f1 / df, f2 / df
+    if abs(m1 - round(m1)) > 1e-6 or abs(m2 - round(m2)) > 1e-6:
+        raise PostError("f1 and f2 must be whole multiples of their spacing f2 - f1")
+    m1, m2 = round(m1), round(m2)
+    lo_bin, hi_bin = 2 * m1 - m2, 2 * m2 - m1
+    if lo_bin < 1:
+        raise PostError("2 f1 - f2 must be above zero")
+    t = vector(vecs, "time")
+    vk = paths(vecs)
+    t0 = phase_start(vecs, lo) + SETTLE
+    period = 1.0 / df
+    fund = np.abs(_bins(t, vk, t0, period, m1))
+    im3 = np.maximum(np.abs(_bins(t, vk, t0, period, lo_bin)), np.abs(_bins(t, vk, t0, period, hi_bin)))
+    with np.errstate(divide="ignore"):
+        dbc = 20 * np.log10(im3) - 20 * np.log10(fund)
+    per_path = pin_dbm - dbc / 2
+    k = int(np.argmin(per_path))
+    return [("iip3_dbm", float(per_path[k])), ("worst_path_iip3", k), ("im3_dbc", float(dbc[k]))]
+
+
+def _parser():
+    ap = argparse.ArgumentParser(prog="python3 -m kabir.post", description=__doc__.split("\n\n")[0])
+    sub = ap.add_subparsers(dest="bench", required=True)
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/<bench>.raw)")
+    common.add_argument("--lo", type=float, default=300e6, help="LO frequency, Hz")
+    p = sub.add_parser("mixer", parents=[common], help="phase error, conversion gain, HRR3, HRR7, power")
+    p.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
+    p.add_argument("--emf", type=float, default=0.02, help="source EMF, V peak")
+    sub.add_parser("enable", parents=[common], help="enable to baseband within 1 dB")
+    p = sub.add_parser("iip3", parents=[common], help="in-band IIP3 from two tones")
+    p.add_argument("--f1", type=float, default=15e6, help="first tone offset from LO, Hz")
+    p.add_argument("--f2", type=float, default=22.5e6, help="second tone offset from LO, Hz")
+    p.add_argument("--pin-dbm", type=float, default=-25.0, help="available power per tone, dBm")
+    return ap
+
+
+def run(args) -> list[tuple[str, float]]:
+    path = args.raw
+    if path is None:
+        run_dir = os.environ.get("SIGNOFF_DIR")
+        if not run_dir:
+            raise PostError("SIGNOFF_DIR is not set and no --raw file given")
+        path = os.path.join(run_dir, f"{args.bench}.raw")
+    vecs = read_raw(path)
+    if args.bench == "mixer":
+        figures = mixer(vecs, args.lo, args.f_if, args.emf)
+    elif args.bench == "enable":
+        figures = enable(vecs, args.lo)
+    else:
+        figures = iip3(vecs, args.lo, args.f1, args.f2, args.pin_dbm)
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise PostError(f"{name} is not finite ({value})")
+    return figures
+
+
+def main(argv=None) -> int:
+    args = _parser().parse_args(argv)
+    try:
+        figures = run(args)
+    except (PostError, RawError, ValueError, KeyError) as e:
+        msg = e.args[0] if e.args else repr(e)
+        print(f"kabir.post {args.bench}: error: {msg}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
