@@ -9,7 +9,7 @@
 * Baseband pins carry the next stage, 0.5 pF each to ground. Trims: code 1000.
 
 .param flo=300e6 fif=15e6 emf=0.02
-.param t3=345n t7=520n tstop=695n
+.param t3=350n t7=525n tstop=700n
 
 * Supply (bench).
 Vdd vdd 0 {vdd}

@@ -19,7 +19,8 @@ followed by the data. Binary data are P rows of N little-endian float64 values
 blocks, each the point index and then N values (``re,im`` in a complex plot).
 
 `read_raw` returns one plot as a dict of numpy arrays keyed by the lower-cased
-vector name; a node voltage ``v(name)`` is also given under ``name``.
+vector name; a node voltage ``v(name)`` (or a current-typed vector ``i(name)``, as
+ngspice writes a `let` vector of current) is also given under ``name``.
 """
 
 from __future__ import annotations
@@ -137,7 +138,7 @@ def _parse_plot(path, data: bytes, pos: int):
             i = int(np.argmax(np.diff(t) < 0))
             _fail(path, f"non-monotonic time at point {i + 1} ({t[i + 1]:g} s after {t[i]:g} s)")
     for name in list(plot):
-        m = re.fullmatch(r"v\(([^(),]+)\)", name)
+        m = re.fullmatch(r"[vi]\(([^(),]+)\)", name)
         if m and m.group(1) not in plot:
             plot[m.group(1)] = plot[name]
     return plot, pos
@@ -184,7 +185,7 @@ def read_raw(path, plot: int = -1) -> dict[str, np.ndarray]:
 
     Returns the plot `plot` (default the last one: ngspice `write` stores one plot,
     and a batch `-r` file lists its analyses in run order) as {name: array}, names
-    lower-cased, each ``v(name)`` also under ``name``.
+    lower-cased, each ``v(name)`` and ``i(name)`` also under ``name``.
 
     Raises RawError (a ValueError) naming the file for: a missing or empty file, a
     garbled header, truncated data, non-finite data and decreasing time.

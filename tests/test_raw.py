@@ -58,6 +58,16 @@ def test_ngspice_ascii_case():
     np.testing.assert_allclose(got["i(vdd)"], [-1.2e-3, -1.2e-3, -1.25e-3])
 
 
+def test_current_vector_alias(tmp_path):
+    """A `let` vector of current type is written as i(name) and read under name too."""
+    t = np.linspace(0, 1e-9, 4)
+    path = tmp_path / "cur.raw"
+    write_raw(path, {"time": t, "i(idd)": t * 3, "v(vdd)": t + 1.2})
+    got = read_raw(path)
+    np.testing.assert_array_equal(got["idd"], t * 3)
+    np.testing.assert_array_equal(got["vdd"], t + 1.2)
+
+
 def test_ngspice_files(tmp_path):
     """Files written by ngspice itself, binary and ASCII, read alike and hold an RC step."""
     ngspice = shutil.which("ngspice")
@@ -66,7 +76,7 @@ def test_ngspice_files(tmp_path):
     deck.write_text(
         "* rc step\nV1 in 0 PWL(0 0 1n 0 1.001n 1)\nR1 in bb0p 1k\nC1 bb0p 0 1p\n"
         ".control\nset num_threads=1\ntran 10p 6n\nwrite b.raw v(bb0p) v(in)\n"
-        "set filetype=ascii\nwrite a.raw v(bb0p) v(in)\n.endc\n.end\n"
+        "let icap = -i(v1)\nset filetype=ascii\nwrite a.raw v(bb0p) v(in) icap\n.endc\n.end\n"
     )
     subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=60)
     b = read_raw(tmp_path / "b.raw")
@@ -75,6 +85,8 @@ def test_ngspice_files(tmp_path):
     np.testing.assert_allclose(a["bb0p"], b["bb0p"], rtol=1e-9, atol=1e-15)
     # tau = 1 ns: 1 - exp(-5) at 5 ns after the step
     assert b["bb0p"][-1] == pytest.approx(1 - np.exp(-5), abs=2e-3)
+    # ngspice names a current-typed let vector i(icap); it is read as icap too
+    assert a["icap"][-1] == pytest.approx(np.exp(-5) * 1e-3, rel=3e-2)
 
 
 def test_missing_file(tmp_path):
