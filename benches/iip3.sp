@@ -50,11 +50,13 @@ Cl4p bb4p 0 0.5p
 Cl4n bb4n 0 0.5p
 Cready ready 0 10f
 
-.options method=gear reltol=1e-4
+* Gear with reltol 1e-3 and a 50 ps step limit: HRR within ~1 dB of reltol 1e-4 and
+* a 10 ps limit on the switch core, at half the time (docs/design-notes.md).
+.options method=gear reltol=1e-3 klu
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(xdut.xana.ph0) v(vdd)
-tran 5p {tstop} 0 10p
+tran 50p {tstop} 0 50p
 let ph0 = v(xdut.xana.ph0)
 write iip3.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(vdd)
 .endc

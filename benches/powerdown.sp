@@ -48,10 +48,10 @@ Cl4p bb4p 0 0.5p
 Cl4n bb4n 0 0.5p
 Cready ready 0 10f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 klu
 .control
 save vdd#branch v(ready)
-tran 10p 295n 0 20p
+tran 50p 295n 0 50p
 meas tran idd_avg avg vdd#branch from=195n to=295n
 meas tran ready_max max v(ready) from=195n to=295n
 let idd_ua = -idd_avg*1e6

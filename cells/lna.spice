@@ -40,11 +40,11 @@ XCDCG i_cg vss cap_cmim w=31.6u l=31.6u
 XRCG vdd lp vss rppd w=8u l=12.07u
 
 * ---- common source ----
-* MCS: L 0.13 um, 56 um (16 fingers of 3.5 um), 1.6 mA: ID/W 28.6 uA/um,
+* MCS: L 0.13 um, 56 um (32 fingers of 1.75 um), 1.6 mA: ID/W 28.6 uA/um,
 * gmid nmos L=0.13 gm/ID=9.5 (between 8 and 10), gm ~ 15 mS; narrower than MCG
 * so that its gate (Cgg 1.6 fF/um, 90 fF + Miller) loads rf_in less
-XMCS ln vgs vss vss sg13_lv_nmos w=56u l=0.13u ng=16
-* MCSR: one 1.75 um half-finger replica (1/32 of MCS), 50 uA: same current density
+XMCS ln vgs vss vss sg13_lv_nmos w=56u l=0.13u ng=32
+* MCSR: one 1.75 um finger (1/32 of MCS), 50 uA: same current density
 XMCSR i_cs i_cs vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
 * RB: 2.5 kohm (rppd w 1 um, l 9.45 um); shunts rf_in by 2.5 k + 2.1 k: < 1.1 %
 XRB i_cs vgs vss rppd w=1u l=9.45u

@@ -10,9 +10,11 @@ form), the schematic or an extracted layout.
   CPU per device evaluation in ngspice 45 (one thread): a 100-transistor chain took
   2.6 ms per Newton iteration. The switch core alone with ideal tap sources and
   phases (530 ns, `method=gear reltol=1e-4`, step at most 10 ps) took 403 s.
-  Cause: the step limit of 10 ps forced 104,665 time points. Fix: step limit 50 ps,
-  reltol 1e-3, KLU: 47,714 points, 183 s, HRR3 38.96 dB against 39.23 dB and HRR7
-  48.64 against 47.65 dB (schematic core, ideal sources; runs in /tmp, not kept).
+  Cause: the step limit of 10 ps forced 104,665 time points. Fix, used by every
+  whole-circuit bench: `method=gear reltol=1e-3`, KLU, step limit 50 ps: 53,952
+  points, 223 s, HRR3 39.09 dB against 39.23 dB and HRR7 48.54 against 47.65 dB
+  (trapezoidal with the same limits: 183 s, 38.96 and 48.64 dB; schematic core,
+  ideal sources; runs outside the project, not kept).
 
 ## npath_core
 
