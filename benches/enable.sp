@@ -8,7 +8,6 @@
 * +-1 dB of its final value (the mean over the last 20 ns).
 
 .param flo=300e6 fif=15e6 emf=0.02
-.param tstop=480n
 
 * Supply (bench).
 Vdd vdd 0 {vdd}
@@ -56,7 +55,7 @@ Cready ready 0 10f
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(en) v(vdd)
-tran 50p {tstop} 0 50p
+tran 50p 480n 0 50p
 write enable.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) v(en) v(vdd)
 .endc
 .end

@@ -7,7 +7,6 @@
 * third-order product (2f1-f2 or 2f2-f1), worst path.
 
 .param flo=300e6 f1=15e6 f2=22.5e6 emf=0.0356
-.param tstop=415n
 
 * Supply (bench).
 Vdd vdd 0 {vdd}
@@ -56,7 +55,7 @@ Cready ready 0 10f
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(xdut.xana.ph0) v(vdd)
-tran 50p {tstop} 0 50p
+tran 50p 415n 0 50p
 let ph0 = v(xdut.xana.ph0)
 write iip3.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(vdd)
 .endc

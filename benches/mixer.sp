@@ -9,7 +9,8 @@
 * Baseband pins carry the next stage, 0.5 pF each to ground. Trims: code 1000.
 
 .param flo=300e6 fif=15e6 emf=0.02
-.param t3=350n t7=525n tstop=700n
+.param t3=350n t7=525n
+* The transient runs to 700 ns (tran line below): three tones of 175 ns each after ~175 ns of start.
 
 * Supply (bench).
 Vdd vdd 0 {vdd}
@@ -58,7 +59,7 @@ Cready ready 0 10f
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(xdut.xana.ph0) v(tone) v(vdd) vdd#branch
-tran 50p {tstop} 0 50p
+tran 50p 700n 0 50p
 let ph0 = v(xdut.xana.ph0)
 let idd = -vdd#branch
 write mixer.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(tone) v(vdd) idd

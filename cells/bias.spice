@@ -3,11 +3,12 @@
 *
 * Reference: MN1 (diode) and MN2 (4x MN1, rppd RS in its source), 1:1 PMOS mirror
 * MP1/MP2.  Loop condition VGS1(I) = VGS2(I) + I*RS gives gm1 ~ k/RS, so gm x rppd
-* products downstream hold over process and temperature.  IREF = 25 uA per core
-* branch at tt.  Every mirror is built from one unit finger:
-*   PMOS unit: w 0.5 um, l 1 um, 0.625 uA (ID/W 1.25 uA/um, gmid pmos L=1.0 gm/ID=10.5)
-*   NMOS unit: w 0.5 um, l 2 um, 0.625 uA (ID/W 1.25 uA/um, about gm/ID 14 at L=2,
-*              by halving gmid nmos L=1.0 gm/ID=14 ID/W 2.24)
+* products downstream hold over process and temperature.  IREF = 24.7 uA per core
+* branch at tt (15.1 uA ss_cold, 24.4 ss_hot, 23.6 ff_cold, 36.8 ff_hot).  Every mirror is built from one unit finger:
+*   PMOS unit: w 0.5 um, l 1 um, 0.625 uA (ID/W 1.25 uA/um, gmid pmos L=1.0 gm/ID=11)
+*   NMOS unit: w 0.25 um, l 4 um, 0.625 uA (ID/W 2.5 uA/um at L 4 um: gm/ID 7.6 at tt,
+*              moderate inversion; the first units, w 0.5 l 2 um at gm/ID ~14, let
+*              DIBL make the outputs 4-10 % high: design notes)
 * so IREF = 40 units and each output's nominal 50 uA = 80 units: a fixed 72-unit
 * leg (90 %) plus binary legs of 8, 4, 2, 1 units (10, 5, 2.5, 1.25 % of the
 * branch).  Code 1000 = 72 + 8 = 80 units = 50 uA nominal; 0000 = 45 uA, 1111 =
@@ -36,7 +37,7 @@
 * NMOS pair at L = 1 um, 4 um fingers; MN1 16 um carries 25 uA: ID/W 1.56 uA/um,
 * gmid nmos L=1.0 gm/ID=16 (weak-moderate inversion, VGS ~0.29 V); K = 4.
 xcore nb pb vss bias_bm
-* PMOS mirror 1:1, 40 units each (25 uA, gm/ID ~10.5, VSG ~0.52 V at tt)
+* PMOS mirror 1:1, 40 units each (25 uA, gm/ID 11, VSG ~0.50 V at tt)
 XMP1 pb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=40
 XMP2 nb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=40
 
@@ -62,7 +63,8 @@ XMNS1 su bias_en sm vss sg13_lv_nmos w=0.15u l=16u
 XMNS2 sm bias_en vss vss sg13_lv_nmos w=0.15u l=16u
 * su held low in power-down so the injector is armed at release
 XMNSR su en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-* injector: ~20-40 uA into nb while su is low (VSG = vdd); MPEN opens it in power-down
+* injector: ~10 uA peak into nb at tt while su is low (two 0.5/0.5 um PMOS in series);
+* MPEN opens it in power-down
 XMPEN ij en_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XMPINJ nb su ij vdd sg13_lv_pmos w=0.5u l=0.5u
 
@@ -143,9 +145,10 @@ XStc0 xtc trim_tc0 tc0 vss sg13_lv_nmos w=1u l=0.13u
 * Beta-multiplier core, a subcircuit of its own so that the startup bench can solve
 * the loop's defining equation on the very same devices (design value of IREF).
 * MN1 16 um (4 fingers), MN2 64 um (16 fingers): K = 4, same finger.
-* RS: rppd w 1 um l 8 um, ~2.1 kohm; sets IREF = 25 uA at tt (nUt ln4 / RS in weak inversion).
+* RS: rppd w 1 um l 11.5 um, 3.02 kohm (257 ohm/um + 70 ohm ends); sets IREF = 24.7 uA at tt
+* (about nUt ln4 / RS in weak inversion; moderate inversion needs the larger RS).
 .subckt bias_bm g d2 vss
 XMN1 g g vss vss sg13_lv_nmos w=16u l=1u ng=4
 XMN2 d2 g s2 vss sg13_lv_nmos w=64u l=1u ng=16
-XRS s2 vss vss rppd w=1u l=11u
+XRS s2 vss vss rppd w=1u l=11.5u
 .ends bias_bm

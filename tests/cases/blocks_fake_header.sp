@@ -1,0 +1,3 @@
+* header of the synthetic analog level: no models
+.temp 27
+.param vdd=1.2

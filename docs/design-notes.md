@@ -35,3 +35,131 @@ form), the schematic or an extracted layout.
   architecture's ~4% because the tap's output resistance scales with its load, so
   the effective weights move only about -2% and +3%. Kept: least squares; the test
   that asks for > 60 dB at nominal stays in as a listed miss.
+
+## bias
+
+- **Core wired as a loop with no diode.** First run: MP1's drain on MN2 but its gate
+  on pb, so the PMOS side had no diode; the injector held nb at 0.29 V with 15 uA
+  and IREF read 0.07 nA (schematic, tt). Fix: MP1 is the diode on MN2's side
+  (pb = MP1 drain = gate).
+- **NMOS outputs 4-10 % high.** With 0.5/2 um NMOS units at gm/ID ~14, i_tu and i_tc
+  read 4 % (tt) to 10 % (ff_cold) above twice IREF: MN3's VDS is its VGS (0.35 V), the
+  output legs sit at the taps' diode level (0.6-0.8 V), and DIBL at that inversion
+  level is strong (schematic, diode loads). Fix: 0.25/4 um units (gm/ID 7.6) and a
+  wide-swing cascode on MN3 and on each NMOS output, biased by MNB: i_tu within
+  0.0-3.6 % of 2 IREF over the five corners (schematic, in the taps bench circuit).
+- **A fixed design value for IREF cannot hold.** The constant-gm current is
+  ~nUt ln(K)/RS: 15.1 uA at ss_cold to 36.8 uA at ff_hot for 24.7 uA at tt (startup
+  bench, schematic), so a +-10 % row against one number fails by design, not by a
+  start-up fault. The bench's design value is the solution of the loop's own
+  equation, VGS1(I) = VGS2(I) + I RS, on a copy of the core (bias_bm) at the same
+  corner with MN2's drain at the running pb: the error is then what R7 asks about
+  (a start-up that does not let go, a wrong state, mirror error): +1.1 to +3.2 %.
+- **Start-up bench took 11 min.** `tran 0.2n 26.6u` forced a 0.2 ns step limit
+  (133,000 points) on a deck with the 60 switches and 20 drivers of npath_core.
+  Fix: 1 ns step limit, the tap lines loaded by 150 fF each instead of the core
+  (the core does nothing in a start-up), the power-down at 21 us: 54 s per corner.
+- **Bench figures lost after the design-value sweep.** The `dc` sweep opens a new
+  plot, so the tran figures echoed after it printed empty. Fix: echo them before
+  the sweep.
+
+## lna
+
+- **Port left unconnected.** The CG diode node was named vcg in the subcircuit,
+  not i_cg, so the LNA ran unbiased (lp = vdd, gain -41 dB). Fix: the diodes sit on
+  the ports.
+- **CS replica off by 17 %.** MCSR was one 1.75 um finger against MCS's 3.5 um
+  fingers; MCS drew 1.87 mA for 1.6 mA. Fix: replica and device share the finger
+  width (every mirror in the block does).
+- **A source resistor took a quarter of the input conductance.** With the CG's DC
+  path a 208 ohm rppd (rf_in at 0.25 V), 4.8 mS of the 20 mS input conductance
+  went into it, not into the CG, and the differential gain was 16.4 dB at 315 MHz
+  (schematic, tt, taps load). Fix: an NMOS current sink (MSK, L 0.26 um, gds 1.3 mS)
+  biased from i_cg, with the CG gate set by a replica stack (MCGR on RXR, fed by a
+  PMOS copy of i_cg) so rf_in still sits at a known I x R level.
+- **Load resistance capped by the DC drop.** The CG's gain is gm R and the drop
+  I R, so with rf_in + VDS(min) fixed the loads stopped at 380-420 ohm and
+  17.4-18.3 dB.
+  Fix: PMOS bleeders (5 and 6 x the replica current) carry part of the CG and CS
+  currents; the loads are 650 and 950 ohm: 19.7 dB at tt.
+- **Output resistance of L 0.13 um devices.** MCG's gds (1.3 mS at 1.2 mA) raised
+  the input resistance to 68 ohm (the CG's input conductance is
+  (gm+gmb+gds)/(1+gds R_lp)) and loaded lp; MCS at L 0.13 um held ln ~0.6 dB below
+  lp. Fix: L 0.18 um for MCG and MCS (1.3x the output resistance per current):
+  55 ohm, lp and ln within 0.3 dB at tt.
+- **Headroom at ff_hot.** The constant-gm current's I x R rises 34 % at ff_hot: rf_in
+  went to 0.39 V and the CG's VDS to 0.17 V, lp gain 11.9 dB. Fix: RXR 1.67 to
+  1.5 kohm and a 5x (not 4x) bleeder: CG VDS >= 0.39 V at every corner, 20.0 dB at
+  ff_hot.
+- **Enable slowed by the decoupling capacitors.** Every bias node of the LNA is
+  charged by a 50 uA current: with 4 pF on i_cg, 2 pF on i_cs and a 4 pF CS
+  coupling capacitor the LNA+taps RF gain reached 1 dB of its final value 116 ns
+  after bias_en at tt and 180 ns at ss_cold (scratch transient, 315 MHz tone).
+  Fix: 2 pF, 1 pF and 3 pF (RB 1.5 kohm): 98 ns and 148 ns, gain -0.2 dB.
+- **Power-down leakage.** 2.5 uA at ff_hot (MSK 1.0, MCS 0.8, MPD/MP2 0.7 uA):
+  the block has no enable of its own; its gates are at 0 V.
+
+## taps
+
+- **Unit tap below budget: +3.4 dB, not +6 dB (open).** gain_A = (gm/ID) x (8/13) x
+  CM less the units' output resistance (gm/gds ~16 at L 0.13 um: -17 %) and the
+  coupling divider (-10 %). CM <= 0.3 V at ss_hot (0.26 V there for 0.25 V at tt)
+  and 4.8 mW at tt fix the current; R0 = 400 ohm then fixes gm/ID at ~13.5. Wider
+  units (gm/ID 16-18) add input capacitance that the LNA loses one for one: rf_in
+  to tap A stayed at 23.2-23.7 dB for WU = 11 to 18 um; L 0.15 and 0.18 um lost
+  0.3 and 0.8 dB (schematic, tt). A load of ~440 ohm would give +0.8 dB with the
+  common mode at 0.29 V at ss_hot; it moves the switched network's time constant
+  and is left to its owner.
+- **Miller term made B's divider lower than A's.** With the coupling capacitors in
+  proportion to the units (8:13:8), B's per-unit input capacitance was 1.23x A's
+  (its gate-to-drain gain is 1.69x and the overlap Cgd is 0.39 of 1.16 fF/um), so
+  its divider read 0.879 for A's 0.899 and B/A 1.654 for 1.693. Fix: CC_X =
+  nX CU (1 + 0.34 (G_X - 1)) with G_X each tap's gain in units of the k = 1 tap:
+  B/A 1.6917 and C/A 1.0826 at tt (1.6927 and 1.0833 designed), flat to 1.6886
+  and 1.0669 at 2115 MHz.
+- **Cross-coupled neutralisation tried, not kept.** Neutralising capacitors (PMOS
+  0.5 W from each gate to the opposite output, with dummies on A and C) equalised
+  the dividers with CC in plain proportion and the taps' output capacitance (A 174,
+  B 168 fF, tap alone, 315 MHz), but B/A then drifted with frequency (1.694, 1.688,
+  1.674 at 315, 915, 2115 MHz, B-A phase -0.5 deg at 915 MHz) and the output pole
+  fell (tap A -1.6 dB at 2115 MHz). Without it the taps' transfer ratios are flat
+  and B's output impedance shows ~70 fF more capacitance than A's at 315 MHz
+  (tap alone: A 138, B 211, C 132 fF; falling to 97, 102, 90 fF at 2115 MHz):
+  feedback from the output through Cgd to a gate that the LNA drives, which grows
+  with gm Cgd, i.e. with the square of the signal units. The closed form takes each
+  tap's own output impedance from the taps bench.
+- **Input-bias divider drew current in power-down.** A 70 k / 10 k rppd divider
+  from vdd set vbp: 16.5 uA at ff_hot with the block off. Fix: vbp from a copy of
+  the i_tu mirror into an rppd (stops with i_tu): 0.24 uA of leakage at ff_hot.
+- **vbp could not source the coupling capacitors' charge.** After bias_en, lp and
+  ln fall from vdd to 0.85 and 0.57 V and the six coupling capacitors (11.6 pF)
+  pull their gates down; a 12.5 uA vbp source took 560 ns to bring them back to
+  2 % (scratch transient, tt). Fix: 125 uA into 1.08 kohm: the gates follow lp
+  and ln, 145 ns to 2 % at tt.
+- **R6 factors and finger counts.** The widths follow ka, kc; the finger counts
+  do not (ngspice needs integers). At ka = 0.912, kc = 1.128 with the counts of
+  0.96/1.04 the common modes spread 1.8-2.7 mV (finger width); with the counts
+  set by round(4 (13/k - 8)) and round(100/k) they spread 0.05-0.4 mV (taps bench,
+  tt, ss_hot, ff_hot). Edit the counts with the factors.
+
+## Block runs and cross-check (kabir/blocks.py, tools/crosscheck.py)
+
+- **A tap line is not one R and one C.** The first line model took each tap line's
+  R_th and C_line from its admittance at LO+IF. Against a 590 ns transient of the
+  analog level with ideal non-overlapping phases (schematic, tt, kA 0.96, kC 1.04:
+  HRR3 43.85 dB, HRR7 51.66 dB), the closed form on those block runs gave 28.4 and
+  36.4 dB. Cause: each signal device's Cgd ties its line to its gate, which the
+  coupling capacitors tie to lp/ln, shared by all three taps: tap B's line shows
+  0.93 pF at IF, 0.30 pF at 315 MHz, 0.17 pF at 30 GHz, and the lines couple to each
+  other by ~4% at 315 MHz, which independent lines cannot represent. Fix (default
+  "split" line model): R_th from the admittance at IF, C_line at 100 x LO: 44.6 and
+  57.0 dB against the same transient. Still open: HRR7 5 dB apart, and the split
+  figure moves with the high frequency chosen (38 dB at 2.1 GHz, 44.4 at 30 GHz); a
+  closed form with the lp/ln coupling would remove the choice.
+- **Drivers stretch every gate pulse.** With ideal non-overlapping phases at the
+  inputs of `npath_drv` (first sizes Wn 1.5/6 um), each gate fell ~13 ps late against
+  its rise, so neighbouring gates overlapped by ~13 ps at vdd/2. Fix: the drivers
+  were resized with phasegen for no overlap at the gates (see phasegen).
+- **Whole-circuit benches did not start.** `tran 50p {tstop} 0 50p` inside `.control`
+  is rejected by ngspice 45 ("TSTOP is invalid": braces are not expanded there). Fix:
+  the stop times are written as numbers.
