@@ -109,7 +109,7 @@ form), the schematic or an extracted layout.
   to tap A stayed at 23.2-23.7 dB for WU = 11 to 18 um; L 0.15 and 0.18 um lost
   0.3 and 0.8 dB (schematic, tt). A load of ~440 ohm would give +0.8 dB with the
   common mode at 0.29 V at ss_hot; it moves the switched network's time constant
-  and is left to its owner.
+  (R_load + R_on, hence a), so it is not made in the taps alone.
 - **Miller term made B's divider lower than A's.** With the coupling capacitors in
   proportion to the units (8:13:8), B's per-unit input capacitance was 1.23x A's
   (its gate-to-drain gain is 1.69x and the overlap Cgd is 0.39 of 1.16 fF/um), so
