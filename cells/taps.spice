@@ -54,10 +54,15 @@
 * Power at tt: 3 x 1.25 mA + 0.1 mA (diodes) + 0.125 mA (vbp) ~ 4.0 mA, 4.8 mW.
 *
 .subckt taps vdd vss lp ln i_tu i_tc ap an bp bn cp cn
-* ka, kc: the [R6] factors (the closed form sets them); wu: the unit width; l0: the rppd
+* ka, kc: the [R6] factors, from the closed form at typical (`python3 -m
+* kabir.closedform`, nominal network a = 0.121: least squares on the HRR3 and HRR7
+* residues gives kA = 0.912, kC = 1.128). A linear fit of the complex residues of three
+* schematic transients of the front end and core with ideal phases (kA/kC = 0.96/1.04,
+* 0.917/1.04, 0.917/1.193) predicts HRR3 63 dB and HRR7 52 dB at this point (notes).
+* wu: the unit width; l0: the rppd
 * length of R0 = 400 ohm at w 4 um (64.8 ohm/um x 5.902 um + 17.5 ohm ends); lend: the
 * ends as a length; cu, mu, taurb: the coupling (see above)
-.param ka=0.96 kc=1.04
+.param ka=0.912 kc=1.128
 .param wu=11u l0=5.902u lend=0.2707u
 .param cu=0.1825p mu=0.34 taurb=7.2n
 .param cca={8*cu*(1+mu*(ka-1))} ccb={13*cu*(1+mu*(13/8-1))} ccc={8*cu*(1+mu*(kc-1))}
@@ -79,15 +84,15 @@ XCVB vbp vss cap_cmim w=20u l=20u
 * ---- tail mirrors (L 0.5 um, 3 um fingers) ----
 XMDU i_tu i_tu vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
 XMDC i_tc i_tc vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4
-XMTA ta i_tu vdd vdd sg13_lv_pmos w={300u/ka} l=0.5u ng=104
+XMTA ta i_tu vdd vdd sg13_lv_pmos w={300u/ka} l=0.5u ng=110
 XMTB tb i_tc vdd vdd sg13_lv_pmos w=300u l=0.5u ng=100
-XMTC tc i_tu vdd vdd sg13_lv_pmos w={300u/kc} l=0.5u ng=96
+XMTC tc i_tu vdd vdd sg13_lv_pmos w={300u/kc} l=0.5u ng=89
 
 * ---- tap A: 8 signal units per side + 5 bias-only units (W_bA = (13/kA - 8) WU) ----
 XMAP ap gan ta ta sg13_lv_pmos w={8*wu} l=0.13u ng=32
 XMAN an gap ta ta sg13_lv_pmos w={8*wu} l=0.13u ng=32
-XMAPB ap vbp ta ta sg13_lv_pmos w={(13/ka-8)*wu} l=0.13u ng=22
-XMANB an vbp ta ta sg13_lv_pmos w={(13/ka-8)*wu} l=0.13u ng=22
+XMAPB ap vbp ta ta sg13_lv_pmos w={(13/ka-8)*wu} l=0.13u ng=25
+XMANB an vbp ta ta sg13_lv_pmos w={(13/ka-8)*wu} l=0.13u ng=25
 * R_A = kA x 400 ohm
 XRAP ap vss vss rppd w=4u l={ka*l0+(ka-1)*lend}
 XRAN an vss vss rppd w=4u l={ka*l0+(ka-1)*lend}
@@ -112,8 +117,8 @@ XRBBN gbn vbp vss rppd w=1u l={(taurb/ccb-70.2)/256.9*1e-6}
 * ---- tap C: 8 signal units per side + 5 bias-only units (W_bC = (13/kC - 8) WU) ----
 XMCP cp gcn tc tc sg13_lv_pmos w={8*wu} l=0.13u ng=32
 XMCN cn gcp tc tc sg13_lv_pmos w={8*wu} l=0.13u ng=32
-XMCPB cp vbp tc tc sg13_lv_pmos w={(13/kc-8)*wu} l=0.13u ng=18
-XMCNB cn vbp tc tc sg13_lv_pmos w={(13/kc-8)*wu} l=0.13u ng=18
+XMCPB cp vbp tc tc sg13_lv_pmos w={(13/kc-8)*wu} l=0.13u ng=14
+XMCNB cn vbp tc tc sg13_lv_pmos w={(13/kc-8)*wu} l=0.13u ng=14
 * R_C = kC x 400 ohm
 XRCP cp vss vss rppd w=4u l={kc*l0+(kc-1)*lend}
 XRCN cn vss vss rppd w=4u l={kc*l0+(kc-1)*lend}

@@ -163,3 +163,18 @@ form), the schematic or an extracted layout.
 - **Whole-circuit benches did not start.** `tran 50p {tstop} 0 50p` inside `.control`
   is rejected by ngspice 45 ("TSTOP is invalid": braces are not expanded there). Fix:
   the stop times are written as numbers.
+
+## taps: the A/C compensation value (R6)
+
+- **First value too small.** The taps started at kA = 0.96, kC = 1.04 (the
+  architecture's "~4%"). The front end and core with ideal non-overlapping phases
+  (schematic transient, tt) gave HRR3 44.8 dB and HRR7 52.7 dB; kA/kC = 0.917/1.193
+  (the closed form on block runs, "split" line model) gave 46.0 and 52.5 dB;
+  0.917/1.04 gave 44.8 and 49.8 dB. Cause: the load also sets the tap's output
+  resistance, so the weights move by less than the factor. Fix: kA = 0.912,
+  kC = 1.128, the closed form's least-squares value on the nominal network
+  (`python3 -m kabir.closedform`). A linear fit of the complex HRR3/HRR7 residues of
+  the three transients (identical in all five paths after de-rotation) predicts
+  HRR3 63 dB and HRR7 52 dB there; the whole-circuit mixer run confirms or not
+  (README table). HRR7 is the less sensitive of the two: no real pair of factors
+  puts it above ~54 dB in that fit.
