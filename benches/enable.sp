@@ -7,6 +7,10 @@
 * over one LO period, and prints settle_ns: from en rising to its last exit from
 * +-1 dB of its final value (the mean over the last 20 ns).
 
+* The levels above the leaves (signoff supplies the leaves).
+.include cells/kabir_fold_analog.spice
+.include cells/kabir_fold.spice
+
 .param flo=300e6 fif=15e6 emf=0.02
 
 * Supply (bench).

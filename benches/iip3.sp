@@ -6,6 +6,10 @@
 * after the phases start, and extrapolates IIP3 from the fundamental and the larger
 * third-order product (2f1-f2 or 2f2-f1), worst path.
 
+* The levels above the leaves (signoff supplies the leaves).
+.include cells/kabir_fold_analog.spice
+.include cells/kabir_fold.spice
+
 .param flo=300e6 f1=15e6 f2=22.5e6 emf=0.0356
 
 * Supply (bench).

@@ -8,6 +8,10 @@
 * cg_db, hrr3_db, hrr7_db, pdc_mw.
 * Baseband pins carry the next stage, 0.5 pF each to ground. Trims: code 1000.
 
+* The levels above the leaves (signoff supplies the leaves).
+.include cells/kabir_fold_analog.spice
+.include cells/kabir_fold.spice
+
 .param flo=300e6 fif=15e6 emf=0.02
 .param t3=350n t7=525n
 * The transient runs to 700 ns (tran line below): three tones of 175 ns each after ~175 ns of start.

@@ -19,6 +19,9 @@
 *    noise combining in power rather than in amplitude, and tap A's and C's lower
 *    gain. Figure: nf_db.
 
+* The levels above the leaves (signoff supplies the leaves).
+.include cells/kabir_fold_analog.spice
+
 .param flo=300e6 fif=15e6
 
 Vdd vdd 0 {vdd}

@@ -6,6 +6,10 @@
 * 100 ns; idd_ua is the mean supply current over five clk50 periods, 195-295 ns,
 * taken from a transient (a failed operating point would leave flops metastable).
 
+* The levels above the leaves (signoff supplies the leaves).
+.include cells/kabir_fold_analog.spice
+.include cells/kabir_fold.spice
+
 .param flo=300e6 fif=15e6 emf=0.02
 
 * Supply (bench).

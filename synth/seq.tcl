@@ -11,6 +11,10 @@ yosys dfflibmap -liberty $lib
 yosys abc -liberty $lib
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
+# Ports that share one net (ready and clk_en are one flop) get a buffer each, so that
+# every port of the SPICE subcircuit is its own net.
+yosys insbuf -buf sg13g2_buf_1 A X
+yosys opt_clean -purge
 yosys tee -o build/seq/stat.txt stat -liberty $lib
 yosys check -assert
 yosys write_json build/seq/seq.json

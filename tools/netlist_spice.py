@@ -104,11 +104,19 @@ def write(json_path, out_path, kit_path=KIT_SPICE):
                 conns.append(names[bits[0]])
         inst_name = re.sub(r"[^A-Za-z0-9_]", "_", inst)
         lines.append(f"X{inst_name} " + " ".join(conns) + f" {ctype}")
-    # Ports driven straight from another port or net need no cell; anything else must be driven.
+    # A SPICE port is one net: two ports on one net, or a port tied to a constant,
+    # cannot be written (synthesis must buffer them: insbuf, hilomap).
+    seen = {}
     for p in ports:
         bits = module["ports"][p]["bits"]
         if any(isinstance(b, str) for b in bits):
             raise NetlistError(f"port {p} is tied to a constant")
+        for b in bits:
+            if b in seen:
+                raise NetlistError(f"ports {seen[b]} and {p} are one net; buffer one of them")
+            seen[b] = p
+        if len(bits) == 1 and names[bits[0]] != p.lower():
+            raise NetlistError(f"port {p} is named {names[bits[0]]} inside; buffer it")
     lines.append(f".ends {top}")
     lines.append("")
     for ctype in sorted(used):
