@@ -49,25 +49,26 @@ Btk tk 0 V = temper + 273.15
 
 .control
 op
-let tkel = v(tk)
-let kb = 1.380649e-23
-let ssrc = 4*kb*tkel*50
-let fsum = 0
-let g1sq = 0
+let ssrcv = 4*1.380649e-23*(v(tk))*50
+set ssrc = "$&ssrcv"
+* Running sums are kept in shell variables: each noise analysis makes new plots.
+set fsum = 0
+set g1sq = 0
 foreach n 1 5 9 11 15
   let fn = $n*300e6 + 15e6
   noise v(xana.bp, xana.bn) vemf lin 1 $&fn $&fn
-  setplot previous
-  let son = onoise_spectrum[0]^2
-  let sinp = inoise_spectrum[0]^2
+
+  let son = onoise_spectrum^2
+  let sinp = inoise_spectrum^2
   let hn = abs(sin(pi*$n/10)/$n*(1.618 + 2*cos(72*$n*pi/180)))/0.69098
   if $n = 1
-    let g1sq = son/sinp
+    let g = son/sinp
+    set g1sq = "$&g"
   end
-  let fsum = fsum + hn^2*son
-  setplot const
+  let acc = $fsum + hn^2*son
+  set fsum = "$&acc"
 end
-let nf = 10*log10(fsum/(g1sq*ssrc))
+let nf = 10*log10($fsum/($g1sq*$ssrc))
 echo "nf_db = $&nf"
 .endc
 .end
