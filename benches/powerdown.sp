@@ -12,19 +12,20 @@
 
 .param flo=300e6 fif=15e6 emf=0.02
 
-* Supply (bench).
-Vdd vdd 0 {vdd}
+* Supply (bench): ramped from 0 over 1 ns, so that the operating point is the
+* unpowered circuit (the TSPC rings have no static operating point to solve for).
+Vdd vdd 0 PWL(0 0 1n {vdd})
 
 * Sequencer clock 50 MHz, reset, enable held low: 0 to vdd, 200 ps edges, 50 ohm.
 Vclk50 clk50_s 0 PULSE(0 {vdd} 3n 200p 200p 9.8n 20n)
 Rclk50 clk50_s clk50 50
-Vrst rst_s 0 PWL(0 0 2n 0 2.2n {vdd})
+Vrst rst_s 0 PWL(0 0 4n 0 4.2n {vdd})
 Rrst rst_s rst_n 50
 Ven en_s 0 0
 Ren en_s en 50
 
 * 5 x LO clock: 0 to vdd, 40 ps edges, 50 ohm.
-Vclk5 clk5_s 0 PULSE(0 {vdd} 0.1n 40p 40p {0.5/(5*flo)-40p} {1/(5*flo)})
+Vclk5 clk5_s 0 PULSE(0 {vdd} 2n 40p 40p {0.5/(5*flo)-40p} {1/(5*flo)})
 Rclk5 clk5_s clk5 50
 
 * RF: the LO+IF tone, 50 ohm source, 100 pF board DC block.
@@ -33,7 +34,7 @@ Rsrc emf rfs 50
 Cblk rfs rf_in 100p
 
 * Trim code 1000 on all four trims.
-Vhi thi 0 {vdd}
+Vhi thi 0 PWL(0 0 1n {vdd})
 
 xdut vdd 0 rf_in clk5 clk50 rst_n en
 + thi 0 0 0 thi 0 0 0 thi 0 0 0 thi 0 0 0

@@ -18,20 +18,22 @@
 *    6/10 of the time, 2 R C / 0.6 = 4.6 ns, ~35 MHz.
 *  - driver: the gate line of one phase carries six switch gates (6 x 10 um x 1.6 fF/um
 *    = 96 fF, gmid nmos L=0.13 Cgg) and ~100 um of wire (15 fF): ~110 fF, driven by an
-*    inverter of Wn 6 / Wp 12 um (~27 fF input, fan-out 4) after an input inverter of
-*    Wn 1.5 / Wp 3 um (~7 fF input, fan-out 4) that phasegen drives.
+*    inverter of Wn 15 / Wp 24 um (skewed for a fast fall, see npath_drv) after an input
+*    inverter of Wn 3 / Wp 6 um (~14 fF input) that phasegen drives.
 *
 * Estimated wire loads (plain capacitors, removed once the core is drawn):
 *  tap lines ~150 um of Metal2 across the array at 0.15 fF/um: 23 fF each;
 *  gate lines ~100 um: 15 fF each; baseband nets ~60 um to the capacitor array: 9 fF.
 
 .subckt npath_drv in out vdd vss
-* Input stage: ~7 fF of load on phasegen; fan-out 4 into the output stage.
-Xi1n mid in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-Xi1p mid in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-* Output stage: ~110 fF of switch gates and wire; Wp = 2 Wn for equal edges.
-Xi2n out mid vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xi2p out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+* Input stage: ~14 fF of load on phasegen's output inverter; ~fan-out 4 into the output.
+Xi1n mid in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+Xi1p mid in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+* Output stage: ~110 fF of switch gates and wire. Skewed (Wn 15 against Wp 24, not
+* 12/24) so that a gate falls faster than the next one rises: with equal edges the
+* gates overlapped by ~13 ps at vdd/2 (design notes).
+Xi2n out mid vss vss sg13_lv_nmos w=15u l=0.13u ng=6
+Xi2p out mid vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 .ends npath_drv
 
 .subckt npath_core vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ap an bp bn cp cn

@@ -178,3 +178,24 @@ form), the schematic or an extracted layout.
   HRR3 63 dB and HRR7 52 dB there; the whole-circuit mixer run confirms or not
   (README table). HRR7 is the less sensitive of the two: no real pair of factors
   puts it above ~54 dB in that fit.
+
+## phasegen
+
+- **Gate overlap at the band edge.** With the first driver and gate sizes, the
+  switch gates of consecutive phases overlapped at vdd/2 at 1.75 GHz (driver
+  stretch ~13 ps, see above; TSPC stage delays that differed between rising- and
+  falling-edge rings). Cause: equal rise and fall strengths in the last stages.
+  Fix: the output stage of `npath_drv` skewed for a faster fall (Wn 15 / Wp 24 um),
+  stronger clock path and output NAND3, sizes set by transient sweeps of phasegen
+  driving npath_core at the five corners at 1.75 GHz (runs outside the project, not
+  kept). The block bench that would hold these figures at both band edges is not
+  built yet (pending `phasegen_bench`).
+- **No static operating point.** The analog level with its clock running failed its
+  operating point at ss_cold ("timestep too small", trouble at clk5): the TSPC rings'
+  dynamic nodes have no DC solution to find. Fix: every whole-circuit bench ramps
+  the supply from 0 over 1 ns, so the operating point is the unpowered circuit, and
+  starts clk5 at 2 ns and releases reset at 4 ns.
+- **Sequencer output lost in the netlist.** `ready` and `clk_en` come from one flop;
+  Yosys left the port `ready` as an alias of `clk_en`, which a SPICE subcircuit
+  cannot express, so `ready` floated (singular matrix at node ready). Fix: `insbuf`
+  buffers ports that share a net, and tools/netlist_spice.py refuses such ports.

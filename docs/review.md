@@ -15,5 +15,5 @@ item stands in `signoff/pending` with its reason.
 | R5 | R_on ~30% of R_load + R_on (drive ~2 mW); 16 mismatch samples; one start for the three tones in `mixer`; a timed tt transient first | switch W = 10 um in `cells/npath_core.spice` (31% at ss_hot, from `docs/tables-gmid.md`); row `supply_power`; the timed transient and the CI time table in `docs/ci-time.md` | built |
 | R6 | taps A and C unequal by design (A weaker, C stronger, by load), value from the closed form | `kabir.closedform.compensation`; tests of the a -> 0 limit and the compensated null in `tests/test_closedform.py`; rows `hrr3`, `hrr7` at every corner | built |
 | R7 | start-up sense that clears at every corner; ramp case with bias_en high | rows `startup_injector` (`startup.inj_pct` <= 1) and `startup_reference` (`startup.iref_err_pct` within +-10 %); locked row `bias_startup` | built |
-| R8 | phasegen block bench at 0.85 and 1.75 GHz at every corner | rows `phases_*`, `gap_*`, `skew_*` from `benches/phasegen.sp` at both band edges, every corner | built |
+| R8 | phasegen block bench at 0.85 and 1.75 GHz at every corner | rows for ten phases, gap, overlap and skew from a phasegen block bench at both band edges, every corner | pending (`phasegen_bench`); the phasegen sizes were set by transient sweeps at 1.75 GHz at the five corners, not kept as a bench |
 | R9 | gain budget restated with line charge and coupling; coupling cap >= 10x the tap input | row `conversion_gain` at every corner; coupling capacitors in `cells/taps.spice` | built |
