@@ -12,8 +12,8 @@ more (so its load carries the Miller charge of switching gates). Delay is from
 input to output at vdd/2, rise and fall apart and their mean; slew is 10-90% of
 the output edge.
 
-TSPC flops: the two flops of cells/phasegen.spice, pg_tspcr (rising edge, ring A)
-and pg_tspcf (falling edge, ring B), read from that file. Clock edge from a unit
+TSPC flops: the two flops of cells/phasegen.spice, pg_tspcr (ring A, on gck) and
+pg_tspcrb (ring B, on gckb, the inverse of gck), read from that file. Clock edge from a unit
 inverter chain at FO4, data toggled every cycle in the middle of the opposite clock
 phase, output Qb loaded by a plain capacitor; clock to Qb at vdd/2, both edges.
 
@@ -43,7 +43,9 @@ CORNERS = {
 }
 FANOUTS = [1, 2, 4, 8]
 LOADS_FF = [2, 5, 10, 20]
-FLOPS = {"tspcr": "rising", "tspcf": "falling"}
+# Ring A's flop (pg_tspcr, on gck) and ring B's (pg_tspcrb, on gckb, the inverse of
+# gck, so it samples on gck's falling edge): both rising-edge flops on their own clock.
+FLOPS = {"tspcr": "rising", "tspcrb": "rising"}
 PERIOD = 1e-9  # 1 GHz test clock: every stage settles well inside half a period
 
 SPICEINIT = """set num_threads=1
@@ -163,10 +165,7 @@ def flop_deck(corner, flop, load_ff):
         lines += [f"xl1_{k} c1 nc1_{k} vdd 0 dl_inv", f"xl2_{k} ck nc2_{k} vdd 0 dl_inv"]
     lines.append(f"vd dsrc 0 pulse(0 {{vdd}} {t_d} 50p 50p {PERIOD - 50e-12} {2 * PERIOD})")
     lines.append("rd dsrc d 1k")
-    if rising:
-        lines.append("xdut d ck qb vdd 0 pg_tspcr")
-    else:
-        lines.append("xdut d ck qb n2 vdd 0 pg_tspcf")
+    lines.append(f"xdut d ck qb n2 vdd 0 pg_{flop}")
     lines += [f"cl qb 0 {load_ff}f", ".control", f"tran 0.2p {6 * PERIOD} 0 0.5p",
               "wrdata out.txt v(ck) v(qb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -20,7 +20,45 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the whole circuit on transistors (schematic with estimated wire loads:
+nothing is drawn yet), each from one run of `signoff run signoff/kabir_fold.toml`
+(the run of 2026-12-20 on this commit's sources, build/signoff/kabir_fold/spec) or
+from the `signoff sim` run named; LO 300 MHz, IF 15 MHz, -30 dBm available from
+50 ohm, default trims. "Worst" is the worst of the five paths.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| phase error, worst path (deg) | max 5 | 0.02 | 0.69 | 0.61 | n/a | n/a | `mixer` |
+| conversion gain, worst path (dB) | min 10 | 14.40 | 13.03 | 13.55 | n/a | n/a | `mixer` |
+| HRR3, worst path (dB) | min 35 | 59.4 | 36.3 | 39.2 | n/a | n/a | `mixer` |
+| HRR7, worst path (dB) | min 35 | 52.1 | 45.9 | 49.9 | n/a | n/a | `mixer` |
+| supply power while mixing (mW) | max 24 at tt | 11.38 | 6.49 | 9.37 | n/a | n/a | `mixer` |
+| enable to 1 dB (ns) | max 300 | 168 | 214 | 190 | n/a | n/a | `enable` |
+| power-down current (uA) | max 10 at ff_hot | 2.35 | 1.93 | n/a | n/a | 12.27 | `powerdown` |
+| bias start-up to 5% (ns) | max 200 | 54 | 67 | 74 | 37 | 44 | `startup` |
+| start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.4e-08 | 4.9e-05 | 2.2e-06 | 7.1e-04 | `startup` |
+| reference against design (%) | +-10 | +2.0 | +1.3 | +1.1 | +3.2 | +2.4 | `startup` |
+| tap common-mode spread (mV) | max 5 | 0.05 | 0.05 | 0.38 | 0.38 | 0.11 | `taps` |
+| highest tap common mode (V) | max 0.3 at ss_hot | 0.250 | 0.160 | 0.262 | 0.225 | 0.350 | `taps` |
+| LNA gain, 315 MHz (dB) | stretch: min 17 | 19.7 | 18.8 | 19.1 | 20.2 | 20.0 | `lna` |
+| NF estimate, DSB (dB) | stretch: max 12 | 8.4 | 7.9 | 7.9 | 9.2 | 9.3 | `noise` |
+| in-band IIP3 (dBm) | stretch: min -10 | n/a | not run | not run | not run | not run | `iip3` |
+
+Estimates and closed form: NF (DSB, one path) 8.4 dB at tt from `.noise` of the front
+end with the effective-LO folding (`benches/noise.sp`: an estimate, ngspice has no
+periodic noise analysis). The closed form of the switched network on block runs of
+the schematic at tt gives cg 14.47 dB, HRR3 50.4 dB, HRR7 61.4 dB, phase error
+0.04 deg (`docs/runs/crosscheck.md`, `make crosscheck`, with the transient beside it).
+
+Open items (the full list is `signoff/pending`): the mismatch run and the
+real-number model, the sequencer's logic bench, reset test and flow, the drawn and
+extracted switch core, the phase generator's block bench, the R2 mode-change
+benches, and the four planted faults.
+
+Documents: `docs/design-notes.md` (each design failure, its cause and fix),
+`docs/review.md` (the design review's findings R1-R9 and what shows each),
+`docs/ci-time.md` (what CI costs), `docs/tables-gmid.md` and `docs/tables-delay.md`
+(the sizing tables, generated).
 
 ## Set-up and use
 

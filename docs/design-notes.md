@@ -199,3 +199,16 @@ form), the schematic or an extracted layout.
   Yosys left the port `ready` as an alias of `clk_en`, which a SPICE subcircuit
   cannot express, so `ready` floated (singular matrix at node ready). Fix: `insbuf`
   buffers ports that share a net, and tools/netlist_spice.py refuses such ports.
+
+## Power-down (R3)
+
+- **Over the limit at ff_hot, first run.** The powerdown bench (both clocks
+  running, en low) gave 12.27 uA at ff_hot against 10 uA (2.35 uA at tt, 1.93 uA at
+  ss_cold; `signoff run` of 2026-12-20, schematic). Cause, as far as measured:
+  leakage, not activity. The sequencer alone in OFF with clk50 running draws 3.6 uA
+  at ff_hot (only its two synchroniser flops and the clock gate's latch toggle); the
+  LNA leaks 2.5 uA (it has no enable of its own), bias 1.1 uA, taps 0.24 uA (runs
+  outside the project, not kept); the remaining ~5 uA is in the switch drivers
+  (~800 um of driver width), the sixty switches and phasegen's gated clock input.
+  Not fixed yet (pending `powerdown_current`, attempt 1): the next attempt measures
+  each block's share in the bench itself and gates the LNA and the drivers.
