@@ -212,3 +212,14 @@ form), the schematic or an extracted layout.
   (~800 um of driver width), the sixty switches and phasegen's gated clock input.
   Not fixed yet (pending `powerdown_current`, attempt 1): the next attempt measures
   each block's share in the bench itself and gates the LNA and the drivers.
+
+## Cross-check at typical (docs/runs/crosscheck.md)
+
+- **The closed form has the gain and the phases, not the residues.** On block runs of
+  the schematic at tt with the "split" line model it gives cg 14.47 dB, HRR3 50.4 dB,
+  HRR7 61.4 dB, phase error 0.04 deg; the whole-circuit transient of the same
+  sources gives 14.40 dB, 59.4 dB, 52.1 dB, 0.02 deg. Gain and phase agree; the HRR
+  residues differ by ~9 dB each way. Cause: at these levels the residue is a small
+  difference of large terms, and the model's independent tap lines miss the Cgd
+  coupling of every line to lp/ln (see block runs above). Open: a closed form with
+  the coupling through lp/ln, before the mismatch run leans on it.
