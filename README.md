@@ -22,19 +22,20 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors (schematic with estimated wire loads:
 nothing is drawn yet), each from one run of `signoff run signoff/kabir_fold.toml`
-(the run of 2026-12-20 on this commit's sources, build/signoff/kabir_fold/spec) or
-from the `signoff sim` run named; LO 300 MHz, IF 15 MHz, -30 dBm available from
+in a clean clone of commit bb64f2d (2026-12-20; the commits after it change
+documents, the pending list and the delay-table generator, not the circuits or
+benches), its folder build/signoff/kabir_fold/spec/BENCH/CORNER; LO 300 MHz, IF 15 MHz, -30 dBm available from
 50 ohm, default trims. "Worst" is the worst of the five paths.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| phase error, worst path (deg) | max 5 | 0.02 | 0.69 | 0.61 | n/a | n/a | `mixer` |
-| conversion gain, worst path (dB) | min 10 | 14.40 | 13.03 | 13.55 | n/a | n/a | `mixer` |
-| HRR3, worst path (dB) | min 35 | 59.4 | 36.3 | 39.2 | n/a | n/a | `mixer` |
-| HRR7, worst path (dB) | min 35 | 52.1 | 45.9 | 49.9 | n/a | n/a | `mixer` |
-| supply power while mixing (mW) | max 24 at tt | 11.38 | 6.49 | 9.37 | n/a | n/a | `mixer` |
+| phase error, worst path (deg) | max 5 | 0.02 | 0.69 | 0.61 | n/a | 0.04 | `mixer` |
+| conversion gain, worst path (dB) | min 10 | 14.40 | 13.03 | 13.55 | n/a | 14.58 | `mixer` |
+| HRR3, worst path (dB) | min 35 | 59.4 | 36.3 | 39.2 | n/a | 47.3 | `mixer` |
+| HRR7, worst path (dB) | min 35 | 52.1 | 45.9 | 49.9 | n/a | 50.2 | `mixer` |
+| supply power while mixing (mW) | max 24 at tt | 11.38 | 6.49 | 9.37 | n/a | 18.54 | `mixer` |
 | enable to 1 dB (ns) | max 300 | 168 | 214 | 190 | n/a | n/a | `enable` |
-| power-down current (uA) | max 10 at ff_hot | 2.35 | 1.93 | n/a | n/a | 12.27 | `powerdown` |
+| power-down current (uA) | max 10 at ff_hot | 2.35 | 1.93 | 2.36 | 3.06 | 12.27 | `powerdown` |
 | bias start-up to 5% (ns) | max 200 | 54 | 67 | 74 | 37 | 44 | `startup` |
 | start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.4e-08 | 4.9e-05 | 2.2e-06 | 7.1e-04 | `startup` |
 | reference against design (%) | +-10 | +2.0 | +1.3 | +1.1 | +3.2 | +2.4 | `startup` |
