@@ -243,7 +243,7 @@ def main(argv=None):
         cells = [f"{ps(inv[c][i][4])} / {ps(inv[c][i][5])}" for c in names]
         lines.append(f"| {fo} | " + " | ".join(cells) + " |")
     lines += ["", "## TSPC flops of phasegen, clock to Qb against load", "",
-              "pg_tspcr samples on the rising clock edge, pg_tspcf on the falling edge; both give "
+              "pg_tspcr (ring A, on gck) and pg_tspcrb (ring B, on gckb) sample on the rising edge of their own clock; both give "
               "Qb = not D. Clock edge from a unit chain at FO4; load a plain capacitor on Qb. "
               "Delay at vdd/2, Qb rise / Qb fall, ps.", "",
               "| flop | load (fF) | " + " | ".join(names) + " |", "|---" * (len(names) + 2) + "|"]

@@ -22,7 +22,7 @@ Input edge from a stage at the same fan-out; each load inverter drives FO more. 
 
 ## TSPC flops of phasegen, clock to Qb against load
 
-pg_tspcr samples on the rising clock edge, pg_tspcf on the falling edge; both give Qb = not D. Clock edge from a unit chain at FO4; load a plain capacitor on Qb. Delay at vdd/2, Qb rise / Qb fall, ps.
+pg_tspcr (ring A, on gck) and pg_tspcrb (ring B, on gckb) sample on the rising edge of their own clock; both give Qb = not D. Clock edge from a unit chain at FO4; load a plain capacitor on Qb. Delay at vdd/2, Qb rise / Qb fall, ps.
 
 | flop | load (fF) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
