@@ -29,12 +29,12 @@ benches), its folder build/signoff/kabir_fold/spec/BENCH/CORNER; LO 300 MHz, IF 
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| phase error, worst path (deg) | max 5 | 0.02 | 0.69 | 0.61 | n/a | 0.04 | `mixer` |
-| conversion gain, worst path (dB) | min 10 | 14.40 | 13.03 | 13.55 | n/a | 14.58 | `mixer` |
-| HRR3, worst path (dB) | min 35 | 59.4 | 36.3 | 39.2 | n/a | 47.3 | `mixer` |
-| HRR7, worst path (dB) | min 35 | 52.1 | 45.9 | 49.9 | n/a | 50.2 | `mixer` |
-| supply power while mixing (mW) | max 24 at tt | 11.38 | 6.49 | 9.37 | n/a | 18.54 | `mixer` |
-| enable to 1 dB (ns) | max 300 | 168 | 214 | 190 | n/a | n/a | `enable` |
+| phase error, worst path (deg) | max 5 | 0.02 | 0.69 | 0.61 | 0.02 | 0.04 | `mixer` |
+| conversion gain, worst path (dB) | min 10 | 14.40 | 13.03 | 13.55 | 14.44 | 14.58 | `mixer` |
+| HRR3, worst path (dB) | min 35 | 59.4 | 36.3 | 39.2 | 43.8 | 47.3 | `mixer` |
+| HRR7, worst path (dB) | min 35 | 52.1 | 45.9 | 49.9 | 49.9 | 50.2 | `mixer` |
+| supply power while mixing (mW) | max 24 at tt | 11.38 | 6.49 | 9.37 | 13.10 | 18.54 | `mixer` |
+| enable to 1 dB (ns) | max 300 | 168 | 214 | 190 | 166 | 166 | `enable` |
 | power-down current (uA) | max 10 at ff_hot | 2.35 | 1.93 | 2.36 | 3.06 | 12.27 | `powerdown` |
 | bias start-up to 5% (ns) | max 200 | 54 | 67 | 74 | 37 | 44 | `startup` |
 | start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.4e-08 | 4.9e-05 | 2.2e-06 | 7.1e-04 | `startup` |
@@ -43,7 +43,16 @@ benches), its folder build/signoff/kabir_fold/spec/BENCH/CORNER; LO 300 MHz, IF 
 | highest tap common mode (V) | max 0.3 at ss_hot | 0.250 | 0.160 | 0.262 | 0.225 | 0.350 | `taps` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.7 | 18.8 | 19.1 | 20.2 | 20.0 | `lna` |
 | NF estimate, DSB (dB) | stretch: max 12 | 8.4 | 7.9 | 7.9 | 9.2 | 9.3 | `noise` |
-| in-band IIP3 (dBm) | stretch: min -10 | n/a | not run | not run | not run | not run | `iip3` |
+| in-band IIP3 (dBm) | stretch: min -10 | -16.2 | not run | not run | not run | not run | `iip3` |
+
+That run's verdict was SIGNOFF FAIL: `powerdown_current` was missed at ff_hot (12.27
+uA against 10; it now stands in `signoff/pending` with its figure, attempt 1 of 3),
+and two pending rows stood over the stretch rows `model_hrr3_worst` and
+`transistor_hrr3_worst`, under which nothing fails, which signoff refuses (they were
+replaced by a project item). Every other failing item was pending. No whole run has
+been made since those two changes to the pending list. `iip3` runs at typical only,
+as its locked row does (CI time, `docs/ci-time.md`); every other bench runs at all
+five corners.
 
 Estimates and closed form: NF (DSB, one path) 8.4 dB at tt from `.noise` of the front
 end with the effective-LO folding (`benches/noise.sp`: an estimate, ngspice has no
