@@ -45,6 +45,19 @@ LO_eff = sum over the path's slots of +-g_X, d = 1 while connected; so
     c_k(n) = W_k(n) U / (d_avg + j w_if 2 (R_th + R_on) (C_hold + C_L/2)),
 
 with W_k(n) the weighted-pulse coefficient (`weighted_pulse_coefficient`).
+
+The measured front end [R10]. A tap line is not one R and one C (drain-gate feedback
+through a gate that the LNA drives, and the taps share the LNA outputs), so the block
+runs give the front end as a six-port seen from ap, an, bp, bn, cp, cn (`FrontEnd`):
+its admittance Y(f) at every sideband f_if + m f_lo, |m| <= M, and its open line
+voltages per volt of EMF at the tones. With it, `baseband` solves the conversion
+matrix (`baseband_cm`): KCL at the ten hold nodes and six lines for every sideband,
+the switches' conductance waveforms (1/R_on between their measured edges) as Fourier
+series coupling sideband m' to m, the six-port's Norton current Y(f_n) v_oc(n) driving
+sideband n; the IF output is the m = 0 difference of each path's hold nodes. The
+truncation at M (80) is Richardson-extrapolated from M and M/2; with one R and one C
+per line (`FrontEnd.from_rc`, also with coupled lines through line_g, line_c) it
+equals the per-slot exponentials within 2e-5 of the fundamental (tests).
 """
 
 from __future__ import annotations
@@ -73,6 +86,12 @@ __all__ = [
     "weighted_pulse_coefficient",
     "path_slots",
     "gain_error_hrr_db",
+    "LINES",
+    "CM_SIDEBANDS",
+    "FrontEnd",
+    "baseband_td",
+    "baseband_cm",
+    "pulse_fourier",
     "main",
 ]
 
@@ -124,6 +143,9 @@ class Network:
     k_a: float = 1.0
     k_c: float = 1.0
     switch_map: dict = field(default_factory=lambda: dict(SWITCH_MAP))
+    frontend: object = None  # FrontEnd: the measured six-port; then baseband() takes the conversion matrix
+    line_g: object = None  # optional 6 x 6 conductance matrix among the lines (LINES order), added to the RC lines
+    line_c: object = None  # optional 6 x 6 capacitance matrix among the lines, added likewise
 
     @property
     def period(self) -> float:
@@ -241,6 +263,13 @@ def _matrices(net: Network, n: int):
             C[i, i] += cl
             G[i, i] += 1.0 / rth
             b[i] = sgn * g / rth
+    L0 = 2 * NPATH
+    for extra, M_ in ((net.line_g, G), (net.line_c, C)):
+        if extra is not None:
+            x = np.asarray(extra, dtype=float)
+            if x.shape != (6, 6) or not np.allclose(x, x.T):
+                raise ValueError("line_g and line_c must be symmetric 6 x 6 matrices")
+            M_[L0:, L0:] += x
     return C, G, b
 
 
@@ -307,7 +336,17 @@ def _state(net: Network, n: int):
 
 def baseband(net: Network, n: int) -> np.ndarray:
     """IF peak phasors c_k (k = 0..4) of the differential hold voltages, per volt of
-    source EMF at n*f_lo + f_if (phase referred to t = 0, the start of slot 0)."""
+    source EMF at n*f_lo + f_if (phase referred to t = 0, the start of slot 0).
+
+    With a measured front end (net.frontend, a FrontEnd) the conversion matrix
+    (`baseband_cm`); with one R and one C per line the time-domain solution (`baseband_td`)."""
+    if net.frontend is not None:
+        return baseband_cm(net, n)
+    return baseband_td(net, n)
+
+
+def baseband_td(net: Network, n: int) -> np.ndarray:
+    """`baseband` by the per-slot matrix exponentials, lines as one R and one C each."""
     steps, dyn = _state(net, n)
     N = len(dyn)
     P = np.eye(N + 1, dtype=complex)  # one period: xi(T) = P xi(0)
@@ -445,6 +484,211 @@ def gain_error_hrr_db(n: int, eps: float, b_weight: float = PHI) -> float:
     num = n * math.sin(math.pi / 10) * abs(bracket(1))
     den = abs(math.sin(math.pi * n / 10)) * abs(bracket(n))
     return 20 * math.log10(num / den)
+
+
+# ---- the measured front end and the conversion matrix [R10] -------------------------
+
+LINES = ("ap", "an", "bp", "bn", "cp", "cn")  # the six-port's port order (tap nodes 10..15)
+CM_SIDEBANDS = 80  # |m| <= 80: fundamental within 0.05%, HRR3/HRR7 within 0.01 dB (RC lines)
+
+
+@dataclass
+class FrontEnd:
+    """The front end (LNA and taps) as a linear six-port seen from the tap lines
+    ap, an, bp, bn, cp, cn (LINES order), with every switch off.
+
+    y: (2M+1, 6, 6) complex admittance matrices Y(f_m) at the sidebands
+       f_m = f_if + m f_lo, m = -M..M (negative f_m: Y(-f) = conj Y(f));
+       the current into the front end is Y (v_line - v_oc u).
+    voc: {n: (6,) complex} open-circuit line voltages per volt of source EMF at the
+       tone n f_lo + f_if.
+    """
+
+    f_lo: float
+    f_if: float
+    y: np.ndarray
+    voc: dict
+
+    def __post_init__(self):
+        y = np.asarray(self.y, dtype=complex)
+        if y.ndim != 3 or y.shape[1:] != (6, 6) or y.shape[0] % 2 != 1 or y.shape[0] < 3:
+            raise ValueError(f"front end: Y must be (2M+1, 6, 6) with M >= 1, got shape {y.shape}")
+        if not np.all(np.isfinite(y)):
+            raise ValueError("front end: Y has non-finite entries")
+        self.y = y
+        voc = {}
+        for n, v in dict(self.voc).items():
+            v = np.asarray(v, dtype=complex)
+            if v.shape != (6,) or not np.all(np.isfinite(v)):
+                raise ValueError(f"front end: open line voltages at tone {n} must be 6 finite values")
+            voc[int(n)] = v
+        self.voc = voc
+        g = np.real(np.diagonal(y[self.M], axis1=0, axis2=1))
+        if not np.all(g > 0):
+            raise ValueError("front end: a line has no positive conductance at IF (Re Y_ii <= 0)")
+
+    @property
+    def M(self) -> int:
+        return (self.y.shape[0] - 1) // 2
+
+    def y_at(self, m: int) -> np.ndarray:
+        if abs(m) > self.M:
+            raise ValueError(f"front end: no admittance at sideband {m} (|m| <= {self.M})")
+        return self.y[m + self.M]
+
+    def norton(self, n: int) -> np.ndarray:
+        """Short-circuit current into the lines per volt of EMF at tone n: Y(f_n) v_oc(n)."""
+        if n not in self.voc:
+            raise ValueError(f"front end: no open line voltages at tone {n} (have {sorted(self.voc)})")
+        return self.y_at(n) @ self.voc[n]
+
+    @classmethod
+    def from_rc(cls, net: "Network", M: int = CM_SIDEBANDS, tones=None):
+        """The six-port of one R and one C per line: Y = diag(1/R_th + j w C_line) (plus
+        the Network's line_g + j w line_c, if given), driven by the Norton currents
+        +-(g/2)/R_th of the Network's Thevenin lines (load factors included);
+        v_oc = Y^-1 J (+-(g/2) / (1 + j w R_th C_line) for plain RC lines)."""
+        ms = np.arange(-M, M + 1)
+        y = np.zeros((ms.size, 6, 6), dtype=complex)
+        w = 2 * np.pi * (net.f_if + ms * net.f_lo)
+        for ti, tap in enumerate(TAPS):
+            rth, cl = net.tap_rth(tap), float(net.c_line[tap])
+            for side in (0, 1):
+                i = 2 * ti + side
+                y[:, i, i] = 1.0 / rth + 1j * w * cl
+        if net.line_g is not None:
+            y += np.asarray(net.line_g, dtype=float)[None, :, :]
+        if net.line_c is not None:
+            y += 1j * w[:, None, None] * np.asarray(net.line_c, dtype=float)[None, :, :]
+        if tones is None:
+            tones = sorted({n for t in TAPS for n in (net.g[t] if isinstance(net.g[t], dict) else range(1, M + 1))
+                            if n <= M})
+        voc = {}
+        for n in tones:
+            j = np.zeros(6, dtype=complex)  # Norton: +-(g/2) / R_th into each line
+            for ti, tap in enumerate(TAPS):
+                g = net.tap_gain(tap, n)
+                j[2 * ti] = 0.5 * g / net.tap_rth(tap)
+                j[2 * ti + 1] = -0.5 * g / net.tap_rth(tap)
+            voc[n] = np.linalg.solve(y[n + M], j)
+        return cls(net.f_lo, net.f_if, y, voc)
+
+
+def pulse_fourier(rise: float, fall: float, period: float, kmax: int) -> np.ndarray:
+    """P[k + kmax] = (1/T) int_0^T p(t) exp(-j k w0 t) dt, k = -kmax..kmax, of the unit
+    pulse p on [rise, fall) (mod T; wraps when fall <= rise)."""
+    T = float(period)
+    if fall <= rise:
+        fall += T
+    k = np.arange(-kmax, kmax + 1)
+    w0 = 2 * np.pi / T
+    P = np.empty(k.size, dtype=complex)
+    nz = k != 0
+    P[nz] = (np.exp(-1j * k[nz] * w0 * rise) - np.exp(-1j * k[nz] * w0 * fall)) / (1j * k[nz] * w0 * T)
+    P[~nz] = (fall - rise) / T
+    return P
+
+
+def _loaded_frontend(net: Network) -> FrontEnd:
+    """net.frontend with the A/C load factors applied: the real part of tap X's 2 x 2
+    self block of Y divided by k_X (R_th scales with the load, the line capacitance
+    does not) and its Norton current kept, so that its open line voltage scales by
+    about k_X (gain = gm R). Exact for RC lines; for a measured six-port the load's
+    share of the output conductance is taken as all of it."""
+    fe = net.frontend
+    if net.k_a == 1.0 and net.k_c == 1.0:
+        return fe
+    y = fe.y.copy()
+    jn = {n: fe.norton(n) for n in fe.voc if abs(n) <= fe.M}
+    for ti, tap in enumerate(TAPS):
+        k = net.load_factor(tap)
+        sl = slice(2 * ti, 2 * ti + 2)
+        y[:, sl, sl] = y[:, sl, sl].real / k + 1j * y[:, sl, sl].imag
+    return FrontEnd(fe.f_lo, fe.f_if, y, {n: np.linalg.solve(y[n + fe.M], jn[n]) for n in jn})
+
+
+CM_ORDER = 2.5  # the truncation error falls as M^-2.5 (hard switch edges): Richardson on M and M/2
+
+
+def baseband_cm(net: Network, n: int, M: int | None = None, extrapolate: bool = True) -> np.ndarray:
+    """`baseband` by the conversion matrix (`_conversion_matrix`), truncated at |m| <= M
+    (default: all the front end's sidebands) and, with `extrapolate`, Richardson-
+    extrapolated from M and M/2 with the error order CM_ORDER: against the exact
+    solution of RC lines the harmonics' error falls from ~3e-5 to ~1e-5 of the
+    fundamental at M = 80 (HRR within ~0.02 dB at 45 dB)."""
+    if not extrapolate:
+        return _conversion_matrix(net, n, M)
+    full = _conversion_matrix(net, n, M)
+    Mf = _cm_sidebands(net, M)
+    if Mf // 2 < max(n, 1) + 1:
+        return full
+    half = _conversion_matrix(net, n, Mf // 2)
+    q = (Mf / (Mf // 2)) ** CM_ORDER
+    return (q * full - half) / (q - 1)
+
+
+def _cm_sidebands(net: Network, M) -> int:
+    if M is not None:
+        return int(M)
+    return net.frontend.M if net.frontend is not None else CM_SIDEBANDS
+
+
+def _conversion_matrix(net: Network, n: int, M: int | None = None) -> np.ndarray:
+    """The conversion matrix: node voltages at every sideband f_if + m f_lo,
+    |m| <= M, of the ten hold nodes and the six tap lines; each switch a conductance
+    waveform (1/R_on while its phase is on, between the Network's edges) whose Fourier
+    series couples sideband m' to m; the front end a six-port (net.frontend, or the
+    Network's RC lines when None) whose Norton current drives sideband n.
+
+    KCL per sideband m:  (Y_fe(f_m) + j w_m C) V_m + sum_m' G(m - m') V_m' = J delta(m, n),
+    with G(k) the switches' conductance Fourier coefficients stamped between line and hold
+    node. The IF output of path k is V_bbkp - V_bbkn at m = 0. Truncation: the sidebands
+    beyond M carry only what the line capacitance lets through (CM_SIDEBANDS)."""
+    if int(n) != n or n < 1:
+        raise ValueError(f"harmonic index must be a positive integer, got {n!r}")
+    n = int(n)
+    if net.frontend is not None:
+        fe = _loaded_frontend(net)
+        if abs(net.frontend.f_lo - net.f_lo) > 1e-6 * net.f_lo or abs(net.frontend.f_if - net.f_if) > 1e-6 * net.f_if:
+            raise ValueError("front end measured at another LO or IF than the Network's")
+    else:
+        fe = FrontEnd.from_rc(net, M or CM_SIDEBANDS, tones=[n])
+    M = fe.M if M is None else int(M)
+    if M > fe.M:
+        raise ValueError(f"front end holds sidebands up to {fe.M}, asked for {M}")
+    if n > M:
+        raise ValueError(f"tone {n} lies outside the sidebands |m| <= {M}")
+    C, _, _ = _matrices(net, n)  # hold and line capacitances (the line part is replaced below)
+    Ch = C.copy()
+    Ch[2 * NPATH:, :] = 0
+    Ch[:, 2 * NPATH:] = 0
+    NN = NNODE
+    ms = np.arange(-M, M + 1)
+    S = ms.size
+    A = np.zeros((NN * S, NN * S), dtype=complex)
+    L0 = 2 * NPATH
+    for mi, m in enumerate(ms):
+        w = 2 * np.pi * (net.f_if + m * net.f_lo)
+        blk = 1j * w * Ch
+        blk[L0:, L0:] += fe.y_at(m)
+        A[mi * NN:(mi + 1) * NN, mi * NN:(mi + 1) * NN] = blk
+    rise, fall = net.phase_edges()
+    if np.any(np.isclose(rise, fall, rtol=0, atol=1e-9 * net.period)):
+        raise ValueError("a phase has zero width (rise equals fall modulo T)")
+    P = [pulse_fourier(rise[s], fall[s], net.period, 2 * M) for s in range(NPHASE)]
+    D = ms[:, None] - ms[None, :] + 2 * M
+    for s, _, _, i, j, r in net.switches():
+        Gm = P[s][D] / r
+        A[i::NN, i::NN] += Gm
+        A[j::NN, j::NN] += Gm
+        A[i::NN, j::NN] -= Gm
+        A[j::NN, i::NN] -= Gm
+    rhs = np.zeros(NN * S, dtype=complex)
+    mi = n + M
+    rhs[mi * NN + L0: mi * NN + NN] = fe.norton(n)
+    x = np.linalg.solve(A, rhs)
+    V0 = x[M * NN:(M + 1) * NN]
+    return np.array([V0[_bb_node(k, 0)] - V0[_bb_node(k, 1)] for k in range(NPATH)])
 
 
 def main(argv=None) -> int:

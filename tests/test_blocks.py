@@ -1,8 +1,9 @@
 """Block runs that parameterise the closed form: parsing with known values, the
-Thevenin de-embedding, failures on missing or garbled output, and the decks run by
+six-port of the front end, failures on missing or garbled output, and the decks run by
 ngspice on a synthetic analog level of ideal parts (tests/cases/blocks_fake_*)."""
 
 import dataclasses
+import difflib
 import math
 import os
 import re
@@ -41,124 +42,94 @@ def freqs():
     return np.array([n * LO + IF for n in blocks.TONES])
 
 
-# ---- Thevenin de-embedding ---------------------------------------------------------
+# ---- the six-port (taps run) ------------------------------------------------------
 
 
-def test_thevenin_gives_back_g_rth_cline():
-    """A line g / (1 + j w R C) with admittance 1/R + j w C gives back g, R, C."""
-    g = {1: 7.5 * np.exp(-0.3j), 3: 4.9 * np.exp(-0.9j), 7: 2.8 * np.exp(-1.2j)}
-    R, C = 304.0, 225e-15
-    v_line = {n: g[n] / (1 + 1j * w(n) * R * C) for n in g}
-    y = {n: 1 / R + 1j * w(n) * C for n in g}
-    g2, r2, c2 = blocks.thevenin(v_line, y, LO, IF)
-    assert r2 == pytest.approx(R, rel=1e-12)
-    assert c2 == pytest.approx(C, rel=1e-12)
-    for n in g:
-        assert abs(g2[n] / g[n] - 1) < 1e-12
+def sixport_y(f):
+    """A known six-port: each line R // C to ground, plus a conductance and a capacitance
+    from every line to the next (the shared LNA outputs), so Y is full."""
+    wf = 2 * np.pi * f
+    y = np.zeros((6, 6), dtype=complex)
+    for i, x in enumerate(blocks.LINES):
+        tap = x[0].upper()
+        y[i, i] += 1 / FAKE_RTH[tap] + 1j * wf * FAKE_CL[tap]
+    for i in range(6):
+        j = (i + 1) % 6
+        yc = 1 / 4000 + 1j * wf * 5e-15
+        y[i, i] += yc
+        y[j, j] += yc
+        y[i, j] -= yc
+        y[j, i] -= yc
+    return y
 
 
-def test_thevenin_uses_the_reference_tone_only():
-    """R_th and C_line come from LO+IF; another tone's admittance does not move them."""
-    v_line = {1: 1.0 + 0j, 3: 0.5 + 0j}
-    y = {1: 1 / 300 + 1j * w(1) * 200e-15, 3: 1 / 100 + 1j * w(3) * 900e-15}
-    _, r, c = blocks.thevenin(v_line, y, LO, IF)
-    assert r == pytest.approx(300.0) and c == pytest.approx(200e-15)
-
-
-def test_split_line_model_takes_r_at_if_and_c_at_high_frequency():
-    """split: R_th from Re Y at IF, C_line from Im Y at 100 LO; tone: both at LO+IF."""
-    y = {1: 1 / 300 + 1j * w(1) * 300e-15}
-    y_if = 1 / 330 + 1j * 2 * math.pi * IF * 1.3e-12
-    y_hf = 1 / 250 + 1j * 2 * math.pi * 100 * LO * 170e-15
-    r, c = blocks.line_rc(y, y_if, y_hf, LO, IF, "split")
-    assert r == pytest.approx(330.0, rel=1e-12) and c == pytest.approx(170e-15, rel=1e-12)
-    r, c = blocks.line_rc(y, y_if, y_hf, LO, IF, "tone")
-    assert r == pytest.approx(300.0, rel=1e-12) and c == pytest.approx(300e-15, rel=1e-12)
-    with pytest.raises(BlockError, match="needs the admittance"):
-        blocks.line_rc(y, None, y_hf, LO, IF, "split")
-    with pytest.raises(BlockError, match="not one of"):
-        blocks.line_rc(y, y_if, y_hf, LO, IF, "fit")
-
-
-@pytest.mark.parametrize("y, msg", [(-1 / 300 + 1e-3j, "no positive real part"), (1 / 300 - 1e-3j, "not positive")])
-def test_thevenin_rejects_unphysical_admittance(y, msg):
-    with pytest.raises(BlockError, match=msg):
-        blocks.thevenin({1: 1.0}, {1: y}, LO, IF)
-
-
-# ---- taps: synthetic raw files ------------------------------------------------------
-
-
-def taps_vectors(g=FAKE_G, rth=FAKE_RTH, cl=FAKE_CL, cm=FAKE_CM, flip=None, gate_high=None):
-    """(op, emf, {tap: inj}) vectors of the taps deck for known lines."""
-    f = freqs()
-    op = {"v(vdd)": np.array([1.2])}
-    emf = {"frequency": f.astype(complex)}
-    inj = {}
-    h = 0.5 * np.exp(-0.2j * np.arange(1, 8))  # some source transfer to rf_in
-    emf["v(xana.lp)"] = 5 * h
-    emf["v(xana.ln)"] = -5 * h
-    emf["v(rf_in)"] = h
-    for tap, (pn, nn) in blocks.TAP_NODES.items():
-        op[f"v({pn})"] = np.array([cm[tap] + 0.001])
-        op[f"v({nn})"] = np.array([cm[tap] - 0.001])
-        wn = 2 * np.pi * f
-        vl = g[tap] * h / (1 + 1j * wn * rth[tap] * cl[tap])
-        if tap == flip:
-            vl = -vl
-        emf[f"v({pn})"] = vl / 2
-        emf[f"v({nn})"] = -vl / 2
-        y = 1 / rth[tap] + 1j * wn * cl[tap]
-        inj[tap] = {"frequency": f.astype(complex), f"v({pn})": 1 / y, f"v({nn})": -1 / y}
-    for s, gn in enumerate(blocks.GATES):
-        op[f"v({gn})"] = np.array([1.2 if s == gate_high else 1e-6])
-    return op, emf, inj, h
-
-
-def test_parse_taps_known_lines(tmp_path):
-    op, emf, inj, h = taps_vectors()
-    for name, vec in [("op", op), ("emf", emf)] + [(f"inj_{t}", v) for t, v in inj.items()]:
-        write_raw(tmp_path / f"taps_{name}.raw", vec)
-    res = blocks.parse_taps(
-        blocks._read(str(tmp_path), "taps_op.raw"),
-        blocks._read(str(tmp_path), "taps_emf.raw"),
-        {t: blocks._read(str(tmp_path), f"taps_inj_{t}.raw") for t in "ABC"},
-        LO,
-        IF,
-    )
+def voc_known(n):
+    v = []
     for tap in "ABC":
-        assert res[tap].r_th == pytest.approx(FAKE_RTH[tap], rel=1e-9)
-        assert res[tap].c_line == pytest.approx(FAKE_CL[tap], rel=1e-9)
-        assert res[tap].cm == pytest.approx(FAKE_CM[tap], abs=1e-12)
-        for i, n in enumerate(blocks.TONES):
-            assert abs(res[tap].g[n] / (FAKE_G[tap] * h[i]) - 1) < 1e-9, (tap, n)
+        g = FAKE_G[tap] * np.exp(-1j * 0.1 * n)
+        v += [g / 2, -g / 2]
+    return np.array(v)
 
 
-def test_parse_taps_inverted_line_fails():
-    op, emf, inj, _ = taps_vectors(flip="C")
-    with pytest.raises(BlockError, match="tap C.*inverted"):
-        blocks.parse_taps(op, emf, inj, LO, IF)
+def taps_runs(msb=8, gate_high=None, invert=None):
+    op = {"v(vdd)": np.array([1.2 + 0j])}
+    for i, x in enumerate(blocks.LINES):
+        op[f"v(xana.{x})"] = np.array([FAKE_CM[x[0].upper()] + 0j])
+    for s, g in enumerate(blocks.GATES):
+        op[f"v({g})"] = np.array([0.9 if s == gate_high else 0.0]) + 0j
+    f = freqs()
+    emf = {"frequency": f + 0j}
+    volts = np.array([voc_known(n) for n in blocks.TONES])
+    for i, x in enumerate(blocks.LINE_NODES):
+        emf[f"v({x})"] = volts[:, i]
+    if invert is not None:
+        ti = "ABC".index(invert)
+        emf[f"v({blocks.LINE_NODES[2 * ti]})"], emf[f"v({blocks.LINE_NODES[2 * ti + 1]})"] = (
+            emf[f"v({blocks.LINE_NODES[2 * ti + 1]})"], emf[f"v({blocks.LINE_NODES[2 * ti]})"])
+    emf["v(xana.lp)"] = 5 * np.exp(-1j * 0.02 * np.arange(1, 8))
+    emf["v(xana.ln)"] = -emf["v(xana.lp)"]
+    zpos, zneg = {}, {}
+    for runs, fs in ((zpos, IF + np.arange(msb + 1) * LO), (zneg, np.arange(1, msb + 1) * LO - IF)):
+        Z = np.array([np.linalg.inv(sixport_y(ff)) for ff in fs])
+        for j, x in enumerate(blocks.LINES):
+            vec = {"frequency": fs + 0j}
+            for i, node in enumerate(blocks.LINE_NODES):
+                vec[f"v({node})"] = Z[:, i, j]
+            runs[x] = vec
+    return op, emf, zpos, zneg
 
 
-def test_parse_taps_gate_high_fails():
-    op, emf, inj, _ = taps_vectors(gate_high=3)
-    with pytest.raises(BlockError, match="g3 .*not low"):
-        blocks.parse_taps(op, emf, inj, LO, IF)
+def test_parse_taps_known_six_port():
+    """Y = Z^-1 at every sideband, Y(-f) = conj Y(f), the open line voltages per tone."""
+    msb = 8
+    fe, summ = blocks.parse_taps(*taps_runs(msb), LO, IF, msb)
+    assert fe.M == msb
+    for m in range(-msb, msb + 1):
+        f = IF + m * LO
+        want = sixport_y(f) if f > 0 else np.conj(sixport_y(-f))
+        np.testing.assert_allclose(fe.y_at(m), want, rtol=1e-9, atol=1e-12)
+    for n in blocks.TONES:
+        np.testing.assert_allclose(fe.voc[n], voc_known(n), rtol=1e-12)
+    for tap in "ABC":
+        assert summ[tap].cm == pytest.approx(FAKE_CM[tap])
 
 
-def test_parse_taps_missing_tone_and_vector_fail():
-    op, emf, inj, _ = taps_vectors()
-    short = dict(emf, frequency=emf["frequency"][:3])
-    short = {k: v[:3] for k, v in short.items()}
-    with pytest.raises(BlockError, match="no point at"):
-        blocks.parse_taps(op, short, inj, LO, IF)
+def test_parse_taps_failures():
+    with pytest.raises(BlockError, match="g3 at 0.900 V"):
+        blocks.parse_taps(*taps_runs(gate_high=3), LO, IF, 8)
+    with pytest.raises(BlockError, match="tap B: line voltage .* inverted or absent"):
+        blocks.parse_taps(*taps_runs(invert="B"), LO, IF, 8)
+    op, emf, zpos, zneg = taps_runs()
+    del zpos["cn"]
+    with pytest.raises(BlockError, match="no run with line cn driven"):
+        blocks.parse_taps(op, emf, zpos, zneg, LO, IF, 8)
+    op, emf, zpos, zneg = taps_runs()
+    with pytest.raises(BlockError, match="are not the sidebands"):
+        blocks.parse_taps(op, emf, zpos, zneg, LO, IF, 9)  # runs hold 8 sidebands
+    op, emf, zpos, zneg = taps_runs()
     del emf["v(xana.bn)"]
     with pytest.raises(BlockError, match="missing vector 'xana.bn'"):
-        blocks.parse_taps(op, emf, inj, LO, IF)
-    op2, emf2, inj2, _ = taps_vectors()
-    del inj2["B"]
-    with pytest.raises(BlockError, match="no injection run for tap B"):
-        blocks.parse_taps(op2, emf2, inj2, LO, IF)
+        blocks.parse_taps(op, emf, zpos, zneg, LO, IF, 8)
 
 
 # ---- switches ------------------------------------------------------------------------
@@ -333,22 +304,31 @@ def fake_bench(tmp_path):
         str(tmp_path / "blocks"),
         LO,
         IF,
+        msb=12,
     )
 
 
 @needs_ngspice
-def test_ngspice_taps_deck_gives_the_lines(fake_bench):
-    """Thevenin lines of known R_th, C_line and gain g (times the source's 50 ohm /
-    100 pF divider) come back from the real taps deck."""
-    by_model = blocks.run_taps(fake_bench, blocks.LINE_MODELS)
-    for model, res in by_model.items():  # one R and one C: every line model gives them
-        for tap in "ABC":
-            assert res[tap].r_th == pytest.approx(FAKE_RTH[tap], rel=1e-6), model
-            assert res[tap].c_line == pytest.approx(FAKE_CL[tap], rel=1e-6), model
-            assert res[tap].cm == pytest.approx(FAKE_CM[tap], abs=1e-9)
-            for n in blocks.TONES:
-                h = 50 / (100 + 1 / (1j * w(n) * 100e-12))
-                assert abs(res[tap].g[n] / (FAKE_G[tap] * h) - 1) < 1e-6, (model, tap, n)
+def test_ngspice_taps_deck_gives_the_six_port(fake_bench):
+    """Lines of known R_th and C_line, no coupling, gain g (times the source's 50 ohm /
+    100 pF divider) come back from benches/blk_taps.sp as a six-port."""
+    fe, summ = blocks.run_taps(fake_bench)
+    assert fe.M == fake_bench.msb
+    for m in (-fe.M, -3, -1, 0, 1, 7, fe.M):
+        f = IF + m * LO
+        want = np.zeros((6, 6), dtype=complex)
+        for i, x in enumerate(blocks.LINES):
+            tap = x[0].upper()
+            want[i, i] = 1 / FAKE_RTH[tap] + 1j * 2 * np.pi * f * FAKE_CL[tap]
+        np.testing.assert_allclose(fe.y_at(m), want, rtol=1e-6, atol=1e-9)
+    for n in blocks.TONES:
+        h = 50 / (100 + 1 / (1j * w(n) * 100e-12))
+        for ti, tap in enumerate("ABC"):
+            d = 1 + 1j * w(n) * FAKE_RTH[tap] * FAKE_CL[tap]
+            assert abs(fe.voc[n][2 * ti] / (0.5 * FAKE_G[tap] * h / d) - 1) < 1e-6, (tap, n)
+            assert abs(fe.voc[n][2 * ti + 1] / (-0.5 * FAKE_G[tap] * h / d) - 1) < 1e-6, (tap, n)
+    for tap in "ABC":
+        assert summ[tap].cm == pytest.approx(FAKE_CM[tap], abs=1e-9)
 
 
 @needs_ngspice
@@ -367,12 +347,101 @@ def test_ngspice_switch_hold_edge_decks(fake_bench):
 
 
 @needs_ngspice
+def test_ngspice_closed_form_on_the_fake_level(fake_bench):
+    """The closed form on the measured six-port of RC lines equals the closed form on
+    the RC lines themselves (the Network's time-domain solution), within 0.05 dB."""
+    from kabir import closedform as cf
+
+    net, det = blocks.measure_network(dataclasses.replace(fake_bench, msb=cf.CM_SIDEBANDS))
+    rc = dataclasses.replace(net, frontend=None, r_th=dict(FAKE_RTH), c_line=dict(FAKE_CL),
+                             g={t: {n: FAKE_G[t] * 50 / (100 + 1 / (1j * w(n) * 100e-12)) for n in (1, 3, 7)}
+                                for t in "ABC"})
+    for n in (3, 7):
+        assert cf.hrr_db(net, n)[0] == pytest.approx(cf.hrr_db(rc, n)[0], abs=0.05), n
+    assert cf.cg(net)[0] == pytest.approx(cf.cg(rc)[0], abs=0.01)
+
+
+@needs_ngspice
 def test_ngspice_failure_is_reported(fake_bench, tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text(".subckt kabir_fold_analog a b\nR1 a b 1k\n.ends\n")
-    bench = blocks.Bench(fake_bench.header, [str(bad)], str(tmp_path / "bad"), LO, IF)
-    with pytest.raises(BlockError, match="block run taps failed"):
+    bench = blocks.Bench(fake_bench.header, [str(bad)], str(tmp_path / "bad"), LO, IF, msb=8)
+    with pytest.raises(BlockError, match="block run blk_taps failed"):
         blocks.run_taps(bench)
+
+
+@needs_ngspice
+def test_ngspice_edges_op_checked(tmp_path):
+    """A phase high at the operating point (the clock gate not closed) fails the edges run."""
+    text = open(os.path.join(CASES, "blocks_fake_analog.spice")).read()
+    text = text.replace("Bph4 ph4 vss V = v(clk_en,vss)*v(p4,vss)", "Bph4 ph4 vss V = 1.2")
+    bad = tmp_path / "stuck.spice"
+    bad.write_text(text)
+    bench = blocks.Bench([os.path.join(CASES, "blocks_fake_header.sp")], [str(bad)], str(tmp_path / "b"), LO, IF, msb=8)
+    with pytest.raises(BlockError, match="edges op: xana.ph4 at 1.200 V"):
+        blocks.run_edges(bench)
+
+
+# ---- the decks themselves ---------------------------------------------------------------
+
+DECKS = ("blk_taps", "blk_switches", "blk_hold", "blk_edges", "blk_tran")
+
+
+def test_every_deck_instantiates_the_analog_level_once_alike():
+    """Same instance line (so the same leaves in the same order: seed i is one chip)."""
+    lines = {}
+    for d in DECKS:
+        text = open(os.path.join(ROOT, "benches", f"{d}.sp")).read()
+        inst = re.findall(r"(?m)^xana .*(?:\n\+.*)*", text)
+        assert len(inst) == 1, d
+        assert inst[0].rstrip().endswith("kabir_fold_analog"), d
+        assert len(re.findall(r"(?mi)^x", text)) == 1, d  # nothing else instantiated
+        # the pins' DC path that makes the operating point converge at ss_cold [R21]
+        assert "Vpin pin_cm 0 {vpin}" in text, d
+        assert len(re.findall(r"(?m)^Rb\d[pn] bb\d[pn] pin_cm 1g$", text)) == 10, d
+        lines[d] = inst[0]
+    assert len(set(lines.values())) == 1
+
+
+def test_switch_deck_follows_the_switch_map():
+    """benches/blk_switches.sp drives, per phase, the gate net of that phase and injects
+    into exactly the six hold pins that the switch map connects."""
+    text = open(os.path.join(ROOT, "benches", "blk_switches.sp")).read()
+    ctl = text[text.index(".control"):]
+    blocks_ = re.split(r"(?m)^alter vg(\d) dc = \$vddval$", ctl)
+    got = {}
+    for s, body in zip(blocks_[1::2], blocks_[2::2]):
+        on = re.findall(r"(?m)^alter ir_(bb\d[pn]) acmag=1$", body)
+        raw = re.findall(r"(?m)^write blk_switches_ph(\d)\.raw", body)
+        assert raw == [s]
+        got[int(s)] = sorted(on)
+    want = {}
+    for s, _, _, _, pin in blocks.switch_pins():
+        want.setdefault(s, []).append(pin)
+    assert got == {s: sorted(p) for s, p in want.items()}
+
+
+def test_corner_headers(tmp_path):
+    for corner, mos, res in (("tt", "mos_tt", "res_typ"), ("ss_cold", "mos_ss", "res_wcs"), ("ff_hot", "mos_ff", "res_bcs")):
+        text = open(blocks.corner_header(corner, str(tmp_path / f"{corner}.sp"))).read()
+        assert f"cornerMOSlv.lib {mos}" in text and f"cornerRES.lib {res}" in text, corner
+    text = open(blocks.corner_header("ss_cold", str(tmp_path / "c.sp"))).read()
+    assert ".temp -40" in text and ".param vdd=1.08" in text
+    with pytest.raises(BlockError, match="not one of"):
+        blocks.corner_header("sf_warm", str(tmp_path / "x.sp"))
+    bad = tmp_path / "limits.toml"
+    bad.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(BlockError, match="lacks name, process"):
+        blocks.corner_header("tt", str(tmp_path / "y.sp"), limits=str(bad))
+
+
+def test_transient_op_checked(tmp_path):
+    """tran_figures refuses a transient whose operating point had a phase high."""
+    op = {"v(vdd)": np.array([1.2]), **{f"v({p})": np.array([0.0]) for p in blocks.PHASES}}
+    op["v(xana.ph7)"] = np.array([1.1])
+    write_raw(str(tmp_path / "blk_tran_op.raw"), op)
+    with pytest.raises(BlockError, match="transient op: xana.ph7 at 1.100 V"):
+        blocks.tran_figures(str(tmp_path), LO, IF)
 
 
 # ---- tools/crosscheck.py: the transistor figures and the taps' factors --------------------
@@ -439,12 +508,44 @@ def test_closed_form_figures_follow_the_post_definitions():
 def test_record_of_the_synthetic_level(fake_bench):
     """The record labels each figure and gives closed form minus transistors."""
     net, det = blocks.measure_network(fake_bench)
-    cf_fig = {m: crosscheck.closed_form_figures(blocks.set_lines(dataclasses.replace(net), det["taps_by_model"][m]))
-              for m in blocks.LINE_MODELS}
-    tr = {"cg_db": cf_fig["tone"]["cg_db"] - 1.5, "hrr3_db": 40.0, "hrr7_db": 50.0, "phase_err_deg": 0.25}
-    text = crosscheck.record_text(net, det, cf_fig, tr, "a test log", fake_bench)
-    assert "closed form, line model `tone` (block runs of the schematic)" in text
-    assert "transistors (whole-circuit schematic transient)" in text
+    fig = crosscheck.closed_form_figures(net)
+    tr = {"cg_db": fig["cg_db"] - 1.5, "hrr3_db": 40.0, "hrr7_db": 50.0, "phase_err_deg": 0.25}
+    text = crosscheck.record_text(net, det, fig, tr, "a test log", fake_bench)
     row = next(line for line in text.splitlines() if line.startswith("| cg_db |"))
-    assert row.split("|")[-3].strip() == "+1.50"  # difference `tone` = closed form - transistors
+    assert row.split("|")[-2].strip() == "+1.50"  # closed form - transistors
     assert "| rise | +0.00 | +1.50 | -2.00 |" in text  # the fake's edge errors
+
+
+# ---- the planted perturbations ------------------------------------------------------------
+
+
+@pytest.mark.parametrize("name,cell,count", [("tap_gain", "taps", 2), ("tap_load", "taps", 2), ("edge", "npath_core", 1),
+                                             ("switch_w", "npath_core", 1)])
+def test_perturbation_patches_apply_and_say_so(tmp_path, name, cell, count):
+    """Each patch says in its first lines that it is a deliberate perturbation applied to
+    a copy, applies with patch -p1 to a copy of the cells, and changes or adds `count` device lines."""
+    patch = os.path.join(CASES, f"perturb_{name}.patch")
+    head = open(patch).read().split("\n", 2)
+    assert "deliberate perturbation" in head[0].lower() and "copy" in (head[0] + head[1]).lower()
+    snap = tmp_path / "snap"
+    (snap / "cells").mkdir(parents=True)
+    (snap / "benches").mkdir()
+    shutil.copy(os.path.join(ROOT, "cells", f"{cell}.spice"), snap / "cells")
+    d = crosscheck.make_case(name, str(snap), patch, base=str(tmp_path))
+    old = open(os.path.join(ROOT, "cells", f"{cell}.spice")).read().splitlines()
+    new = open(os.path.join(d, "cells", f"{cell}.spice")).read().splitlines()
+    changed = [ln for ln in difflib.unified_diff(old, new, lineterm="", n=0) if ln.startswith("+") and not ln.startswith("+++")]
+    assert len(changed) == count, changed
+
+
+def test_garbled_patch_fails(tmp_path):
+    snap = tmp_path / "snap"
+    (snap / "cells").mkdir(parents=True)
+    (snap / "benches").mkdir()
+    shutil.copy(os.path.join(ROOT, "cells", "taps.spice"), snap / "cells")
+    bad = tmp_path / "bad.patch"
+    bad.write_text(open(os.path.join(CASES, "perturb_tap_gain.patch")).read().replace("-XMAP ap gan", "-XMAP zz gan"))
+    with pytest.raises(crosscheck.CrosscheckError, match="did not apply"):
+        crosscheck.make_case("bad", str(snap), str(bad), base=str(tmp_path))
+    with pytest.raises(crosscheck.CrosscheckError, match="no such patch"):
+        crosscheck.make_case("none", str(snap), str(tmp_path / "none.patch"), base=str(tmp_path))

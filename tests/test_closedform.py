@@ -318,3 +318,152 @@ def test_bad_inputs():
     fall[3] = rise[3]
     with pytest.raises(ValueError, match="zero width"):
         baseband(Network(edges=(rise, fall)), 1)
+
+
+# --- the measured six-port and the conversion matrix [R10] ------------------------
+
+def odd_edges(T, shift=35e-12):
+    """Odd phases start and end `shift` late (the rings' even/odd offset)."""
+    rise, fall = ideal_edges(T)
+    rise = rise + np.where(np.arange(10) % 2 == 1, shift, 0.0)
+    fall = fall + np.where(np.arange(10) % 2 == 0, shift, 0.0)
+    return rise, fall
+
+
+def rough_net():
+    """Unequal taps, one slow switch, the rings' odd-phase offset: nothing symmetric."""
+    r = np.full((10, 3, 2), 108.0)
+    r[0, 0, 0] = 120.0
+    net = Network(r_th={"A": 300.0, "B": 330.0, "C": 370.0}, c_line={"A": 180e-15, "B": 170e-15, "C": 165e-15},
+                  g={"A": 7.3, "B": 13.0, "C": 9.0}, r_on=r)
+    return dataclasses.replace(net, edges=odd_edges(net.period))
+
+
+def test_conversion_matrix_reduces_to_rc_lines():
+    """One R and one C per line: the conversion matrix equals the per-slot exponentials
+    (fundamental within 0.05 %, the harmonics within 2e-5 of it: HRR within 0.02 dB)."""
+    net = rough_net()
+    c1 = cf.baseband_td(net, 1)
+    for n in (1, 3, 7):
+        td = cf.baseband_td(net, n)
+        cm = cf.baseband_cm(net, n)
+        assert np.max(np.abs(cm - td)) < (5e-4 if n == 1 else 2e-5) * np.max(np.abs(c1)), n
+    h_td = [float(np.min(20 * np.log10(np.abs(c1) / np.abs(cf.baseband_td(net, n))))) for n in (3, 7)]
+    fe_net = dataclasses.replace(net, frontend=cf.FrontEnd.from_rc(net, tones=[1, 3, 7]))
+    assert hrr37(fe_net) == pytest.approx(h_td, abs=0.02)
+
+
+def test_six_port_load_factors_match_the_rc_lines():
+    """k_a, k_c on a measured six-port of RC lines act as on the RC lines themselves."""
+    net = dataclasses.replace(Network(), k_a=0.9, k_c=1.1)
+    fe_net = dataclasses.replace(Network(), frontend=cf.FrontEnd.from_rc(Network(), tones=[1, 3, 7]), k_a=0.9, k_c=1.1)
+    assert hrr37(fe_net) == pytest.approx(hrr37(net), abs=0.02)
+
+
+def test_conversion_matrix_a0_limit_equals_weighted_pulse():
+    """a -> 0, resistive lines: c_k(n) = W_k(n) / (d + j w_if 2 R (C_hold + C_L/2))."""
+    net = limit_net()
+    R = 400.0 + 130.0
+    ref = 1 / (0.6 + 1j * 2 * np.pi * net.f_if * 2 * R * (net.c_hold + net.c_load / 2))
+    for n in (1, 3, 5):
+        c = cf.baseband_cm(net, n)
+        for k in range(5):
+            W = weighted_pulse_coefficient(n, G_NOM, path=k)
+            if abs(W) < 1e-9:  # the null: only the truncation residue, far below the fundamental
+                assert abs(c[k]) < 1e-4 * abs(ref * weighted_pulse_coefficient(1, G_NOM)), (n, k)
+            else:
+                assert abs(c[k] / W / ref - 1) < 2e-3, (n, k)
+
+
+@pytest.mark.parametrize("eps", [-0.02, 0.03, 0.02j])
+def test_six_port_injected_tap_gain_error(eps):
+    """Tap A's open line voltages scaled by (1 + eps) (gain, or phase for imaginary eps),
+    a -> 0: every path's HRR3 and HRR7 as the closed formula gives them."""
+    net = limit_net()
+    fe = cf.FrontEnd.from_rc(net, tones=[1, 3, 7])
+    fe.voc = {n: v * np.array([1 + eps] * 2 + [1] * 4) for n, v in fe.voc.items()}
+    h3, h7 = hrr37(dataclasses.replace(net, frontend=fe))
+    assert h3 == pytest.approx(cf.gain_error_hrr_db(3, eps), abs=0.1)
+    assert h7 == pytest.approx(cf.gain_error_hrr_db(7, eps), abs=0.1)
+
+
+def test_six_port_factor_two_and_swapped_line():
+    """Every open line voltage doubled: +6.02 dB, nulls kept; tap B's p and n lines
+    swapped (an inverted tap): the fundamental falls and HRR3 collapses."""
+    net = Network()
+    fe = cf.FrontEnd.from_rc(net, tones=[1, 3, 7])
+    base = dataclasses.replace(net, frontend=fe)
+    dbl = dataclasses.replace(net, frontend=cf.FrontEnd(fe.f_lo, fe.f_if, fe.y, {n: 2 * v for n, v in fe.voc.items()}))
+    assert cf.cg(dbl)[0] - cf.cg(base)[0] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    assert hrr37(dbl) == pytest.approx(hrr37(base), abs=1e-6)
+    swap = {n: v[[0, 1, 3, 2, 4, 5]] for n, v in fe.voc.items()}
+    bad = dataclasses.replace(net, frontend=cf.FrontEnd(fe.f_lo, fe.f_if, fe.y, swap))
+    assert cf.cg(bad)[0] < cf.cg(base)[0] - 6
+    assert hrr37(bad)[0] < 20
+
+
+def test_six_port_coupling_moves_the_residue():
+    """A conductance between tap A's and tap C's p lines (the shared LNA outputs) changes
+    HRR3: the six-port's off-diagonal terms are used."""
+    net = Network()
+    fe = cf.FrontEnd.from_rc(net, tones=[1, 3, 7])
+    y = fe.y.copy()
+    gc = 1 / 5000.0
+    for i, j in ((0, 4), (1, 5)):
+        y[:, i, i] += gc
+        y[:, j, j] += gc
+        y[:, i, j] -= gc
+        y[:, j, i] -= gc
+    jn = {n: fe.norton(n) for n in fe.voc}
+    cpl = cf.FrontEnd(fe.f_lo, fe.f_if, y, {n: np.linalg.solve(y[n + fe.M], jn[n]) for n in jn})
+    h0 = hrr37(dataclasses.replace(net, frontend=fe))
+    h1 = hrr37(dataclasses.replace(net, frontend=cpl))
+    assert abs(h1[0] - h0[0]) > 0.5
+
+
+def test_six_port_garbled_inputs_fail():
+    net = Network()
+    fe = cf.FrontEnd.from_rc(net, M=10, tones=[1, 3])
+    with pytest.raises(ValueError, match=r"\(2M\+1, 6, 6\)"):
+        cf.FrontEnd(fe.f_lo, fe.f_if, fe.y[:-1], fe.voc)
+    with pytest.raises(ValueError, match=r"\(2M\+1, 6, 6\)"):
+        cf.FrontEnd(fe.f_lo, fe.f_if, fe.y[:, :5, :5], fe.voc)
+    y = fe.y.copy()
+    y[3, 2, 2] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        cf.FrontEnd(fe.f_lo, fe.f_if, y, fe.voc)
+    with pytest.raises(ValueError, match="6 finite values"):
+        cf.FrontEnd(fe.f_lo, fe.f_if, fe.y, {1: fe.voc[1][:5]})
+    y = fe.y.copy()
+    y[fe.M, 3, 3] = -1e-3
+    with pytest.raises(ValueError, match="no positive conductance"):
+        cf.FrontEnd(fe.f_lo, fe.f_if, y, fe.voc)
+    with pytest.raises(ValueError, match="no open line voltages at tone 7"):
+        baseband(dataclasses.replace(net, frontend=fe), 7)
+    other = cf.FrontEnd(2 * fe.f_lo, fe.f_if, fe.y, fe.voc)
+    with pytest.raises(ValueError, match="another LO"):
+        baseband(dataclasses.replace(net, frontend=other), 1)
+    with pytest.raises(ValueError, match="up to 10"):
+        cf.baseband_cm(dataclasses.replace(net, frontend=fe), 1, M=20)
+
+
+def test_conversion_matrix_with_coupled_lines_equals_time_domain():
+    """Lines coupled to each other (p to n of a tap through the shared tail, A to C through
+    the shared LNA outputs; conductance and capacitance): the conversion matrix on the
+    six-port equals the per-slot exponentials on the same coupled network."""
+    net = rough_net()
+    gx = np.zeros((6, 6))
+    cx = np.zeros((6, 6))
+    for i, j, g, c in ((0, 1, 3e-4, 5e-15), (2, 3, 3e-4, 8e-15), (4, 5, 2.5e-4, 5e-15), (0, 4, 2e-5, 3e-15),
+                       (1, 5, 2e-5, 3e-15), (2, 4, 1e-5, 0.0)):
+        for M_, v in ((gx, g), (cx, c)):
+            M_[i, i] += v
+            M_[j, j] += v
+            M_[i, j] -= v
+            M_[j, i] -= v
+    cpl = dataclasses.replace(net, line_g=gx, line_c=cx)
+    h_td = hrr37(cpl)
+    h_rc = hrr37(net)
+    assert abs(h_td[0] - h_rc[0]) > 0.3  # the coupling matters
+    fe = cf.FrontEnd.from_rc(cpl, tones=[1, 3, 7])
+    assert hrr37(dataclasses.replace(cpl, frontend=fe)) == pytest.approx(h_td, abs=0.05)
