@@ -21,9 +21,8 @@
 *    inverter of Wn 15 / Wp 24 um (skewed for a fast fall, see npath_drv) after an input
 *    inverter of Wn 3 / Wp 6 um (~14 fF input) that phasegen drives.
 *
-* Estimated wire loads (plain capacitors, removed once the core is drawn):
-*  tap lines ~150 um of Metal2 across the array at 0.15 fF/um: 23 fF each;
-*  gate lines ~100 um: 15 fF each; baseband nets ~60 um to the capacitor array: 9 fF.
+* Wire loads: none here. The core is drawn (layout/npath_core.py); its extraction
+* (capacitance only) carries the tap, gate and baseband wiring.
 
 .subckt npath_drv in out vdd vss
 * Input stage: ~14 fF of load on phasegen's output inverter; ~fan-out 4 into the output.
@@ -135,31 +134,4 @@ Xc3b bb3n bb3p cap_cmim w=28.9u l=28.9u
 Xc4a bb4p bb4n cap_cmim w=28.9u l=28.9u
 Xc4b bb4n bb4p cap_cmim w=28.9u l=28.9u
 
-* Estimated wire loads (see header).
-Cw_ap ap vss 23f
-Cw_an an vss 23f
-Cw_bp bp vss 23f
-Cw_bn bn vss 23f
-Cw_cp cp vss 23f
-Cw_cn cn vss 23f
-Cw_g0 g0 vss 15f
-Cw_g1 g1 vss 15f
-Cw_g2 g2 vss 15f
-Cw_g3 g3 vss 15f
-Cw_g4 g4 vss 15f
-Cw_g5 g5 vss 15f
-Cw_g6 g6 vss 15f
-Cw_g7 g7 vss 15f
-Cw_g8 g8 vss 15f
-Cw_g9 g9 vss 15f
-Cw_bb0p bb0p vss 9f
-Cw_bb0n bb0n vss 9f
-Cw_bb1p bb1p vss 9f
-Cw_bb1n bb1n vss 9f
-Cw_bb2p bb2p vss 9f
-Cw_bb2n bb2n vss 9f
-Cw_bb3p bb3p vss 9f
-Cw_bb3n bb3n vss 9f
-Cw_bb4p bb4p vss 9f
-Cw_bb4n bb4n vss 9f
 .ends npath_core
