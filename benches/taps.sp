@@ -16,6 +16,11 @@
 *                 2115 MHz (the LO+IF, 3LO+IF and 7LO+IF tones at LO 300 MHz)
 *  ph_X_deg, ph_X_915_deg, ph_X_2115_deg      its phase, degrees
 *  ratio_ba, ratio_ca          |gain_B| / |gain_A|, |gain_C| / |gain_A| at 315 MHz
+*  ratio_ba_err_pct, ratio_ca_err_pct   each ratio against its design value, %: the
+*                 cell's design is B = 13/8 gain_0, A = kA gain_0, C = kC gain_0 with
+*                 kA = 0.912, kC = 1.128 (cells/taps.spice), so B/A = 13/(8 kA) = 1.7818
+*                 and C/A = kC/kA = 1.2368; typed here, not read from the cell, so that
+*                 a slip in the cell's units or loads moves the figure
 *  rout_X_ohm, cout_X_ff (at 315 MHz) and rout_X_915_ohm ... cout_X_2115_ff: the tap
 *                 line's impedance per side in differential mode, as R parallel C,
 *                 tap plus line (npath_core, switches off), from a second AC run with
@@ -119,6 +124,10 @@ meas ac gain_c_2115_db find mc at=2115e6
 meas ac ph_c_2115_deg find pc at=2115e6
 meas ac ratio_ba find rba at=315e6
 meas ac ratio_ca find rca at=315e6
+let ratio_ba_err_pct = 100*(ratio_ba/(13/(8*0.912)) - 1)
+let ratio_ca_err_pct = 100*(ratio_ca/(1.128/0.912) - 1)
+echo "ratio_ba_err_pct = $&ratio_ba_err_pct"
+echo "ratio_ca_err_pct = $&ratio_ca_err_pct"
 alter @vsrc[acmag] = 0
 alter @iap[acmag] = 0.5
 alter @ian[acmag] = -0.5

@@ -2,6 +2,7 @@
 
     python3 -m kabir.post mixer  [--lo 300e6] [--if 15e6] [--emf 0.02] [--raw FILE]
     python3 -m kabir.post enable [--lo 300e6] [--raw FILE]
+    python3 -m kabir.post late_clk5 [--lo 300e6] [--if 15e6] [--raw FILE]
     python3 -m kabir.post iip3   [--lo 300e6] [--f1 15e6] [--f2 22.5e6] [--pin-dbm -25] [--raw FILE]
 
 The raw file defaults to $SIGNOFF_DIR/<bench>.raw. Figures are printed one per
@@ -12,6 +13,7 @@ the data, wrong LO period) prints a message on stderr, no figure, and exits 1.
 Vectors (lower case, bare or as v(name)):
   mixer.raw : time, bb0p..bb4n, ph0, tone, vdd, idd
   enable.raw: time, en, bb0p..bb4n, vdd
+  late_clk5.raw: time, clk5, bb0p..bb4n, vdd
   iip3.raw  : time, bb0p..bb4n, ph0, vdd
 """
 
@@ -133,18 +135,43 @@ def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, flo
     ]
 
 
-def enable(vecs: dict, lo: float, tol_db: float = 1.0, final_window: float = 20e-9):
-    """settle_ns: from en rising through vdd/2 to the envelope's last entry into +-1 dB."""
+def _settle(vecs: dict, start: str, lo: float, tol_db: float, final_window: float):
+    """(settle, t_start, final envelope): from `start` rising through vdd/2 to the
+    five-path envelope's last entry into +-tol_db of its final value."""
     t = vector(vecs, "time")
     vdd = supply(vecs)
     try:
-        t_en = m.first_crossing(t, vector(vecs, "en"), vdd / 2, rising=True)
+        t_start = m.first_crossing(t, vector(vecs, start), vdd / 2, rising=True)
         env = m.envelope(t, paths(vecs), 1.0 / lo)
-        settle = m.settle_time(t, env, t_en, tol_db=tol_db, final_window=final_window)
+        settle = m.settle_time(t, env, t_start, tol_db=tol_db, final_window=final_window)
         final = m.window_mean(t, env, t[-1] - final_window, final_window)
     except ValueError as e:
         raise PostError(str(e)) from None
+    return settle, t_start, final
+
+
+def enable(vecs: dict, lo: float, tol_db: float = 1.0, final_window: float = 20e-9):
+    """settle_ns: from en rising through vdd/2 to the envelope's last entry into +-1 dB."""
+    settle, t_en, final = _settle(vecs, "en", lo, tol_db, final_window)
     return [("settle_ns", settle * 1e9), ("t_en_ns", t_en * 1e9), ("final_envelope_mv", final * 1e3)]
+
+
+def late_clk5(vecs: dict, lo: float, f_if: float, tol_db: float = 1.0, final_window: float = 20e-9):
+    """Enable with the 5 x LO clock starting late [R19]: settle_ns from clk5's first rising
+    crossing of vdd/2 (not from en), and phase_err_deg over the last whole IF period,
+    which must start after the envelope has settled."""
+    settle, t_clk, final = _settle(vecs, "clk5", lo, tol_db, final_window)
+    t = vector(vecs, "time")
+    period = 1.0 / f_if
+    t0 = float(t[-1]) - period
+    if t0 < t_clk + settle:
+        raise PostError(
+            f"the phase window [{t0 * 1e9:.1f}, {t[-1] * 1e9:.1f}] ns starts before the baseband "
+            f"settles at {(t_clk + settle) * 1e9:.1f} ns: run longer"
+        )
+    perr, k = m.phase_err_deg(_bins(t, paths(vecs), t0, period))
+    return [("settle_ns", settle * 1e9), ("phase_err_deg", perr), ("t_clk5_ns", t_clk * 1e9),
+            ("worst_path_phase", k), ("final_envelope_mv", final * 1e3)]
 
 
 def iip3(vecs: dict, lo: float, f1: float, f2: float, pin_dbm: float):
@@ -182,6 +209,8 @@ def _parser():
     p.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
     p.add_argument("--emf", type=float, default=0.02, help="source EMF, V peak")
     sub.add_parser("enable", parents=[common], help="enable to baseband within 1 dB")
+    p = sub.add_parser("late_clk5", parents=[common], help="settle from clk5's first edge, phase error")
+    p.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
     p = sub.add_parser("iip3", parents=[common], help="in-band IIP3 from two tones")
     p.add_argument("--f1", type=float, default=15e6, help="first tone offset from LO, Hz")
     p.add_argument("--f2", type=float, default=22.5e6, help="second tone offset from LO, Hz")
@@ -201,6 +230,8 @@ def run(args) -> list[tuple[str, float]]:
         figures = mixer(vecs, args.lo, args.f_if, args.emf)
     elif args.bench == "enable":
         figures = enable(vecs, args.lo)
+    elif args.bench == "late_clk5":
+        figures = late_clk5(vecs, args.lo, args.f_if)
     else:
         figures = iip3(vecs, args.lo, args.f1, args.f2, args.pin_dbm)
     for name, value in figures:

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, enable_case, iip3_case, mixer_case
+from conftest import CASES, IF, LO, VDD, add_paths, enable_case, grid, iip3_case, mixer_case
 from kabir import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -159,6 +159,57 @@ def test_enable_never_enabled(write_case, capsys):
 def test_enable_not_settled(write_case, capsys):
     vec, _ = enable_case(delay=320e-9, tau=30e-9)  # starts rising inside the final 20 ns
     _fails(capsys, ["enable", "--raw", str(write_case("e.raw", vec))], "band")
+
+
+# --- late_clk5 ------------------------------------------------------------------
+
+def late_case(t_clk=150e-9, delay=40e-9, tau=10e-9, phase_err=(0.0, 1.0, 0.0, -2.5, 0.5), t_end=400e-9):
+    """late_clk5.raw vectors: clk5 starts at t_clk; the path tones grow from t_clk + delay
+    with time constant tau, path k at 72k degrees plus phase_err[k]."""
+    t = grid(t_end)
+    x = np.clip(t - t_clk - delay, 0, None)
+    env = 0.1 * (1 - np.exp(-x / tau))
+    vk = [env * np.cos(2 * np.pi * IF * t + np.radians(72 * k + phase_err[k])) for k in range(5)]
+    vec = {"time": t}
+    add_paths(vec, vk)
+    vec["clk5"] = np.where((t >= t_clk) & (np.mod(t - t_clk, 1 / (5 * LO)) < 0.5 / (5 * LO)), VDD, 0.0)
+    vec["vdd"] = np.full_like(t, VDD)
+    half = 0.5 * (t[1] - t[0])
+    settle = delay + tau * np.log(1 / (1 - 10 ** (-1 / 20))) + half
+    worst = int(np.argmax(np.abs(phase_err)))
+    return vec, {"settle_ns": settle * 1e9, "phase_err_deg": abs(phase_err[worst])}, worst
+
+
+def test_late_clk5_settle_from_clock(write_case, capsys):
+    """Settle counts from clk5's first edge (150 ns), not from t = 0."""
+    vec, expect, _ = late_case(phase_err=(0.0,) * 5)
+    rc, figs, _, err = _run(capsys, ["late_clk5", "--raw", str(write_case("late_clk5.raw", vec))])
+    assert rc == 0, err
+    _check(figs, expect)
+    assert figs["t_clk5_ns"] == pytest.approx(150.0, abs=0.2)
+
+
+@pytest.mark.parametrize("phase_err", [(0.0, 1.0, 0.0, -2.5, 0.5), (0.0, 2.5, 0.0, -1.0, 0.5)])
+def test_late_clk5_phase_error(write_case, capsys, phase_err):
+    """The worst phase error in either order; a phase error leaves a 2 IF ripple on the
+    envelope, which moves the settle time by under 1 ns here."""
+    vec, expect, worst = late_case(phase_err=phase_err)
+    rc, figs, _, err = _run(capsys, ["late_clk5", "--raw", str(write_case("late_clk5.raw", vec))])
+    assert rc == 0, err
+    assert figs["phase_err_deg"] == pytest.approx(expect["phase_err_deg"], abs=0.02)
+    assert figs["worst_path_phase"] == worst
+    assert figs["settle_ns"] == pytest.approx(expect["settle_ns"], abs=1.0)
+
+
+def test_late_clk5_window_before_settling(write_case, capsys):
+    vec, _, _ = late_case(t_clk=250e-9, delay=80e-9, t_end=400e-9)
+    _fails(capsys, ["late_clk5", "--raw", str(write_case("l.raw", vec))], "before the baseband settles")
+
+
+def test_late_clk5_no_clock(write_case, capsys):
+    vec, _, _ = late_case()
+    del vec["clk5"]
+    _fails(capsys, ["late_clk5", "--raw", str(write_case("l.raw", vec))], "missing vector 'clk5'")
 
 
 # --- iip3 -----------------------------------------------------------------------
