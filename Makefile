@@ -8,7 +8,7 @@ export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 CONFIG := signoff/kabir_fold.toml
 
-.PHONY: all setup deps seq tables mixer test signoff check crosscheck clean
+.PHONY: all setup deps seq layout tables mixer test signoff check crosscheck perturb blocks-corners clean
 all: seq
 
 # Python packages the project imports (pinned in requirements.txt).
@@ -23,7 +23,17 @@ build/seq/seq.spice: rtl/seq.sv synth/seq.tcl tools/netlist_spice.py
 	yosys -q -c synth/seq.tcl
 	$(PYTHON) tools/netlist_spice.py build/seq/seq.json $@
 
-setup: deps seq
+# The drawn core: layout/npath_core.py writes the GDS from the kit's PCells; signoff
+# extracts it (Magic, capacitance only; extracted="" gives Magic's own netlist) and
+# tools/merge_fingers.py merges each device's fingers into the netlist signoff simulates.
+layout: deps build/extracted/npath_core_merged.spice
+build/layout/npath_core.gds: layout/npath_core.py
+	$(PYTHON) layout/npath_core.py
+build/extracted/npath_core_merged.spice: build/layout/npath_core.gds cells/npath_core.spice tools/merge_fingers.py
+	signoff extract signoff/npath_core.toml npath_core -D extracted=
+	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice $@
+
+setup: deps seq layout
 
 # gm/ID, switch and delay tables from ngspice sweeps (docs/tables-*.md).
 tables: deps
@@ -37,7 +47,10 @@ mixer: setup
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/: the drawn core alone (DRC, LVS, extraction, its row),
+# then the whole IP.
 signoff: setup
+	signoff run signoff/npath_core.toml
 	signoff run $(CONFIG)
 
 # The tests as CI runs them: Python tests, build from source, then signoff's verdict.
@@ -46,6 +59,18 @@ check: setup test signoff
 # Closed form against a transistor transient of the mixer at typical (recorded run).
 crosscheck: setup
 	$(PYTHON) tools/crosscheck.py --record docs/runs/crosscheck.md
+
+# Planted-perturbation cross-checks of the closed form [R10]: copies under build/cf/,
+# four analog-level transients (~20 CPU-min each, two at a time) and block runs; exit 1
+# on a miss. EMF=0.002 runs them in the linear regime (record docs/runs/perturb_2mv.md).
+EMF ?= 0.02
+PERTURB_RECORD ?= docs/runs/perturb.md
+perturb: setup
+	$(PYTHON) tools/crosscheck.py --perturb --emf $(EMF) --record $(PERTURB_RECORD)
+
+# Every block run at each locked corner [R21] (3-5 CPU-min per corner); exit 1 if one fails.
+blocks-corners: deps
+	$(PYTHON) -m kabir.blocks --corners all --workdir build/blocks-corners
 
 clean:
 	rm -rf build

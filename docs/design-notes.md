@@ -16,6 +16,26 @@ form), the schematic or an extracted layout.
   (trapezoidal with the same limits: 183 s, 38.96 and 48.64 dB; schematic core,
   ideal sources; runs outside the project, not kept).
 
+- **Co-simulating the sequencer gained nothing (R13).** The sequencer's gate netlist
+  (`build/seq/seq_netlist.v` on the kit's cell Verilog, Icarus with -gno-specify)
+  ran in ngspice through d_cosim, with adc_bridge inputs at vdd/2, dac_bridge
+  outputs at the corner's vdd and 2.7 kohm (the Q drive of sg13g2_dfrbp_1) into the
+  analog pins; its timing matched the cells' (bias_en 63.7 ns, ARM 143.7 ns, RUN
+  163.7 ns after en at 5 ns, in a sequencer-only deck). On 120 ns of the enable
+  bench at tt (schematic, machine loaded with seven other ngspice runs) it took
+  218.6 s against 220.0 s with the cells' transistors: each time point cost 39%
+  less, but there were 64% more of them (9,255 against 5,643). Cause: any
+  event-driven XSPICE instance changes ngspice's time-step control; in a 300 ns deck
+  of sources, resistors and capacitors alone, one adc_bridge, one dac_bridge, or
+  a d_source with a d_buffer (no analog tie at all) each raised the time points
+  from 13,698 to 21,707, whatever the options tried (gear or trap, maxord 2,
+  minbreak, trtol); the extra points crowd the first steps after every clk5 and
+  clk50 edge (scratch decks, not kept). So the long benches keep the sequencer's
+  transistors, which cost the same and keep its real edges and supply current; the
+  full whole-circuit enable bench at tt took 28.0 CPU-minutes co-simulated, as it
+  did on the transistors in the first run (29.9). Not fixed: the cost per device
+  evaluation (see above), which is the floor of every whole-circuit run.
+
 ## npath_core
 
 - **Hold order (R6), first core run.** The core with ideal, equal-impedance tap
@@ -23,6 +43,39 @@ form), the schematic or an extracted layout.
   HRR7 47.6 dB (schematic core, ideal sources), against the closed form's 39.2 and
   47.0 dB for the same a = 0.12: the charged (not sampled) hold capacitor weights
   tap C below tap A. Fix: the A/C load compensation of the taps (see taps).
+
+## Drawn core (layout/npath_core.py)
+
+- **PCell GDS came out empty.** The KLayout script made the PCell variant without
+  placing it, so the written layout held no cell. Fix: place it in a top cell and
+  take the PCell's own cell from that.
+- **Metal2 pads under the minimum area.** The shield via stacks had 0.29 x 0.29 um
+  Metal2 pads (0.084 um^2 against 0.144 um^2, M2.d, 29 errors). Fix: 0.3 x 0.5 um.
+- **The core bench's operating point failed.** The paths that stay off floated, and
+  rshunt at 1e12 ohm did not converge (ngspice fell back to a transient op). Fix:
+  100 Mohm from each baseband pin to the taps' common mode in the bench.
+- **Fingers merged into summed w and ng are not the fingers.** The kit's PSP takes an
+  ng-finger device's junction perimeters differently: a 4-finger switch's drain node
+  came out at 4.88 fF against 6.37 fF as separate fingers, and gate edges moved 14 ps
+  early (core alone, tt). Fix: tools/merge_fingers.py writes each group of k
+  parallel fingers as m = k with each finger's w and ng and the mean junction areas,
+  which is exact (node capacitances within 1e-4, baseband within 0.5 nV over 40 ns)
+  and runs 4.8-5.4x faster than the 478 separate fingers.
+- **Bus lines coupled to their neighbours.** At 1 um pitch without shields, adjacent
+  lines of different taps coupled by ~20 fF and consecutive gate lines by ~18 fF (and
+  g0, g9 have one neighbour each). Fix: a vss shield beside every bus line: tap to tap
+  <= 2.7 fF, gate to gate <= 2.1 fF (extraction).
+- **Line loads depended on the line's place in the bus.** Straps ended at their own
+  line: tap loads ran from 105.9 fF (ap) to 95.9 fF (cn). Fix: every strap crosses
+  its whole bus: taps 77.0-78.0 fF, gates 69.6-73.8 fF.
+- **Wiring well above the estimates (open).** Extracted: tap lines 77-78 fF
+  (estimate 23), gate lines 70-74 fF (15), baseband nets 83-88 fF (9). The drivers
+  were sized for ~110 fF of gate line; the whole-circuit benches now run on this
+  extraction, and the README's figures say what it gives.
+- **Hold fraction a off at the slow corners (open).** The core bench gives a = 0.079
+  at ss_cold and 0.083 at ss_hot (0.109 tt) against 0.12 +- 25% (R6); the schematic
+  alone gives 0.081 at ss_cold: the switches' R_on is ~300 ohm there by the time
+  constant, where the sizing took 199 ohm at ss_hot. Pending `hold_a`, attempt 1.
 
 ## Closed form
 
@@ -163,6 +216,40 @@ form), the schematic or an extracted layout.
 - **Whole-circuit benches did not start.** `tran 50p {tstop} 0 50p` inside `.control`
   is rejected by ngspice 45 ("TSTOP is invalid": braces are not expanded there). Fix:
   the stop times are written as numbers.
+- **Block runs failed their operating point at ss_cold [R21].** With every switch
+  off, the ten baseband pins had no DC path but the off switches' leakage: the Newton
+  solution went NaN, gmin and source stepping failed, then 'timestep too small' at
+  clk5 and bias_en (the hold deck, whose pins are driven, converged). Fix: every
+  block deck carries the next stage's input bias, 1 Gohm from each pin to 0.25 V
+  (1 nS, nothing at IF), and a defined start (bias on, ring loaded, clock gate
+  closed, clk5 low, gear, the operating point checked: every phase and gate net low)
+  before the clocks start: all block runs finish at the five corners (`make
+  blocks-corners`, 175-276 CPU-s per corner).
+- **The closed form is linear; the -30 dBm transient is not [R10].** On block runs at
+  tt (six-port front end, sidebands |m| <= 80, conversion matrix) the closed form
+  gives HRR3 43.5 dB, HRR7 54.5 dB, cg 14.69 dB with the same residue on every path;
+  the transient of the same netlist (analog level, snapshot of the first-cut cells)
+  at EMF 20 mV gives 60.1 / 51.9 / 14.40 dB, and at EMF 2 mV HRR3 44.8-45.2 dB on
+  every path and cg 14.77 dB. Cause: the taps compress ~0.4 dB at -30 dBm, tap B
+  (1.78x the swing) more than A and C, which moves the weights by ~1.5% and at that
+  level happens to null HRR3. So kA = 0.912, kC = 1.128, taken from large-signal
+  transients, null HRR3 only near -30 dBm; small-signal HRR3 is ~45 dB. The solver
+  itself matches the per-slot exponentials with coupled RC lines within 0.05 dB
+  (tests/test_closedform.py).
+- **A tap's load is not its gain.** Lowering tap A's load by 2% lowered its open-line
+  voltage by 1.4% but left its Norton current unchanged: the transient's HRR3 moved
+  only 60.1 -> 55.9 dB. The gain perturbation of the cross-check therefore narrows
+  the signal devices (-0.9% of open-line gain at tt: the tail current is fixed, so gm
+  falls less than the width).
+- **Strong p-n coupling inside each tap.** The six-port shows Y_pn ~ -0.34 mS against
+  Y_pp ~ 3.1 mS, through the shared tail; with the diagonal of Y alone the closed form
+  gives HRR3 51.0 dB against 43.6 dB with the full matrix.
+- **Perturbation patch lost its anchor.** The drawn core's schematic dropped its
+  estimated wire capacitors, which the +3 ps edge patch edited; it now adds
+  `Cpert_g3 g3 vss 20f` beside driver Xd3.
+- **A vector made in .control vanishes.** A `let` vector made after an analysis is not
+  found once the next analysis changes the current plot ('no such variable'). Fix:
+  make sweep limits in the `const` plot before the `op`, or use `set` variables.
 
 ## taps: the A/C compensation value (R6)
 
@@ -188,8 +275,7 @@ form), the schematic or an extracted layout.
   Fix: the output stage of `npath_drv` skewed for a faster fall (Wn 15 / Wp 24 um),
   stronger clock path and output NAND3, sizes set by transient sweeps of phasegen
   driving npath_core at the five corners at 1.75 GHz (runs outside the project, not
-  kept). The block bench that would hold these figures at both band edges is not
-  built yet (pending `phasegen_bench`).
+  kept). The phasegen bench now holds these figures at both band edges.
 - **No static operating point.** The analog level with its clock running failed its
   operating point at ss_cold ("timestep too small", trouble at clk5): the TSPC rings'
   dynamic nodes have no DC solution to find. Fix: every whole-circuit bench ramps
@@ -199,6 +285,48 @@ form), the schematic or an extracted layout.
   Yosys left the port `ready` as an alias of `clk_en`, which a SPICE subcircuit
   cannot express, so `ready` floated (singular matrix at node ready). Fix: `insbuf`
   buffers ports that share a net, and tools/netlist_spice.py refuses such ports.
+- **Even phases wider than odd [R11].** The first cut gave even minus odd width
+  +72.7 ps at tt, 1.75 GHz and +94.9 ps at ss_cold, 1.5 GHz (phasegen bench,
+  schematic). Cause: ring B's clock was an inverter of ring A's, and the output
+  NAND3 took ring A on its top input for both parities (~10 ps more). Fix: one
+  matched split (an always-on transmission gate and an inverter, each into the same
+  three-inverter taper), each phase ended on the NAND3's top input, the same flop
+  and clock pins in both rings: +1.7 ps at tt, -7.7 ps at ss_cold 0.85 GHz.
+- **Split forked at the big drivers.** The transmission gate and inverter first drove
+  the 22 um clock drivers directly: the branches differed by 14 ps at tt and 26 ps at
+  ss_cold, and with stronger keepers ring B stopped. Fix: fork into a 1.5/3 um load
+  with the same taper behind both branches.
+- **NAND3 order.** Starting every phase on the top input and ending it on the middle
+  one overlapped consecutive phases by 15 ps at tt. Fix: end on the top input.
+- **Stage 0 early, the ss_cold HRR3 mechanism [R12].** In the first cut at ss_cold,
+  1.5 GHz, phase 1 fell 10.5 ps early and rose 1.7 ps late, ~12 ps (4%) short of the
+  other odd phases. Cause: phase 1 ends on A0's fall, and A0 fell 4.7 ps sooner after
+  the clock than A1-A4: its input comes from the NAND4 of the self-correcting ring,
+  whose 0.5 um pull-up settled 368 ps after the clock rose, after the clock had
+  fallen (the other stages' inputs settle at ~237 ps); the gate and driver stretch
+  4.7 ps to ~10 ps at the switch. Phase 1 carries path 2's crossed tap-B slot, the
+  heaviest weight, which fits path 2 being worst in the whole-circuit run (HRR3
+  36.3 dB, fundamental 1.3% low). Not stage 4's dummy loads: A4 switches with A1-A3
+  within 0.3 ps. Fix: NAND4 4/4 um: the input settles at 268 ps, before the clock
+  falls; phase 1's fall -1.65 ps, skew 0.09 ps rise and 2.1 ps fall, even/odd
+  -4.7 ps (phasegen bench, ss_cold, 1.5 GHz). The mixer figures of the README say
+  what it gives HRR3.
+- **Ring B's capture at the slow corners, 1.75 GHz (open).** With the extra clock
+  inverter gone, ring B has half a clock less ring A's clock-to-output and its
+  inverter to capture (~100 ps at ss_cold, 1.75 GHz). With the first-cut flop input
+  stage (3/3/1 um) or 6/6/2 um ring B stopped there; with 8/8/2 um it runs, but its
+  rising output comes ~31 ps late: even/odd +51.1 ps at ss_cold and +60.1 ps at
+  ss_hot, skew 3.7 and 4.7 ps (phasegen bench). Pending `eo_width` and
+  `same_parity_skew`, attempt 1.
+- **Clock held high at ff_hot leaves two phases on (open).** In the pause bench,
+  during the 5 us with clk5 held high, ph2 and ph9 stayed high together (ring B's
+  floating outputs leak), which shorts two hold capacitors through a tap line; the
+  order after the restart is right (pause_order_errors 0). A keeper on ring B's
+  outputs would hold them.
+- **clk5 duty.** Even/odd width moves ~11.5 ps per 1% of clk5 duty at 1.75 GHz
+  (49%: -9.8 ps, 51%: +13.3 ps, tt, phasegen bench run at duty 0.49 and 0.51): the
+  +-10 ps row holds for 50 +- 0.7% at tt, with no duty margin at ff_hot (-14.4 ps
+  at 50%).
 
 ## Power-down (R3)
 
