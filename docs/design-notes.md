@@ -338,8 +338,17 @@ form), the schematic or an extracted layout.
   LNA leaks 2.5 uA (it has no enable of its own), bias 1.1 uA, taps 0.24 uA (runs
   outside the project, not kept); the remaining ~5 uA is in the switch drivers
   (~800 um of driver width), the sixty switches and phasegen's gated clock input.
-  Not fixed yet (pending `powerdown_current`, attempt 1): the next attempt measures
-  each block's share in the bench itself and gates the LNA and the drivers.
+  Not fixed yet (pending `powerdown_current`, attempt 1).
+- **The shares, measured.** A transient of the powerdown bench with each leaf on its
+  own supply source did not finish in 73 CPU-minutes at ff_hot (stopped); an .op of
+  the five analog leaves on their own supplies (bias_en low, ring_load high, clk_en
+  low, clk5 held low, RF source at 0 V, baseband pins to ground through 1 Gohm;
+  scratch deck, ff_hot, extracted core) gives LNA 2.52, bias 1.08, npath_core 1.02,
+  phasegen 0.96, taps 0.25 uA: 5.82 uA of leakage (tt: 0.12 uA in all). With the
+  sequencer's 3.6 uA (clk50 running, attempt 1) that leaves ~2.9 uA of the bench's
+  12.27 uA to activity with both clocks running, which an .op cannot show. The LNA,
+  which has no off state of its own, is the largest share: a header switch there is
+  the next attempt, then the clocked share by a transient of the split supplies.
 
 ## Cross-check at typical (docs/runs/crosscheck.md)
 
