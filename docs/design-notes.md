@@ -311,18 +311,30 @@ form), the schematic or an extracted layout.
   falls; phase 1's fall -1.65 ps, skew 0.09 ps rise and 2.1 ps fall, even/odd
   -4.7 ps (phasegen bench, ss_cold, 1.5 GHz). The mixer figures of the README say
   what it gives HRR3.
-- **Ring B's capture at the slow corners, 1.75 GHz (open).** With the extra clock
-  inverter gone, ring B has half a clock less ring A's clock-to-output and its
-  inverter to capture (~100 ps at ss_cold, 1.75 GHz). With the first-cut flop input
-  stage (3/3/1 um) or 6/6/2 um ring B stopped there; with 8/8/2 um it runs, but its
-  rising output comes ~31 ps late: even/odd +51.1 ps at ss_cold and +60.1 ps at
-  ss_hot, skew 3.7 and 4.7 ps (phasegen bench). Pending `eo_width` and
-  `same_parity_skew`, attempt 1.
-- **Clock held high at ff_hot leaves two phases on (open).** In the pause bench,
-  during the 5 us with clk5 held high, ph2 and ph9 stayed high together (ring B's
-  floating outputs leak), which shorts two hold capacitors through a tap line; the
-  order after the restart is right (pause_order_errors 0). A keeper on ring B's
-  outputs would hold them.
+- **Ring B's capture at the slow corners, 1.75 GHz (open; attempts 1-3).** With the
+  extra clock inverter gone, ring B sampled ring A's output through A's inverter,
+  settled ~185 ps after gck at ss_cold (tspcr rise 113 ps plus 73 ps); B's n1 crossed
+  vdd/2 only 33 ps before its edge and its output rose ~31 ps late: even/odd
+  +51.1 ps at ss_cold and +60.1 ps at ss_hot, skew 3.7 and 4.7 ps (phasegen bench,
+  the committed cell, attempt 1; with the first-cut flop input stage ring B stopped
+  there). Attempt 2, ring B reading A's precharged node n2 (ready ~60 ps after gck)
+  through one flop whose input latch is clocked on both sides, fixed the capture
+  (clock-to-output 127.5 ps in both rings) and left the clock split's duty error:
+  -11.9 ps ff_cold, -16.1 ps ff_hot at 1.75 GHz. Attempt 3b added ~880 ohm of rppd
+  in the complement fork (a corner-flat ~4.5 ps) and a ring_load force on ring B's
+  latch: within the rows everywhere but ss_hot 0.85 GHz (eo +10.3 ps, skew
+  1.019 ps). Runs of copies of the cell, not landed (docs/runs/phasegen-attempts.md,
+  with its diff). Cause left: gck0 is low 6-12 ps short of half a period (clk5's two
+  edges pass opposite transitions of the input NAND2/INV/NAND2), ~19 ps of eo spread
+  over the corners; the skew residue is g7 alone.
+- **A stopped clk5 at ff_hot leaves phases on (open).** In the pause bench (ff_hot),
+  during the 5 us holds ph2 and ph9 went high together, and by the end of each hold
+  all ten phases were high (its raw file): the rings' floating nodes leak, and every
+  phase high shorts the hold capacitors together through the tap lines. The order
+  after the restart is right (pause_order_errors 0). A keeper on q (attempt
+  3b above) leaves two adjacent phases high during the hold instead of all ten by its
+  end: the evaluating ring's n2 leaks low and its pull-down overrides the keeper; a
+  conditional n2 keeper is the next step (not run).
 - **clk5 duty.** Even/odd width moves ~11.5 ps per 1% of clk5 duty at 1.75 GHz
   (49%: -9.8 ps, 51%: +13.3 ps, tt, phasegen bench run at duty 0.49 and 0.51): the
   +-10 ps row holds for 50 +- 0.7% at tt, with no duty margin at ff_hot (-14.4 ps
