@@ -51,6 +51,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .closedform import CM_SIDEBANDS, LINES, NPATH, NPHASE, SWITCH_MAP, TAPS, FrontEnd, Network
+from .measure import crossings
 from .raw import RawError, read_raw
 
 __all__ = [
@@ -481,17 +482,7 @@ def parse_hold(run_p: dict, run_n: dict, f: float):
     return ch, cg
 
 
-
 # ---- edges ---------------------------------------------------------------------
-
-
-def _cross(t, v, level, rising):
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
 
 
 def parse_edges(t, gates, vdd: float, f_lo: float, periods: int = EDGE_PERIODS):
@@ -513,7 +504,7 @@ def parse_edges(t, gates, vdd: float, f_lo: float, periods: int = EDGE_PERIODS):
         raise BlockError(f"edges: supply {vdd:g} V is not positive")
     T = 1.0 / f_lo
     level = vdd / 2
-    r0 = _cross(t, gates[0], level, True)
+    r0 = crossings(t, gates[0], level, True)
     if r0.size < periods + 1:
         raise BlockError(f"edges: g0 rises {r0.size} times; need {periods + 1} (the phases do not run)")
     starts = r0[-(periods + 1):]
@@ -524,7 +515,7 @@ def parse_edges(t, gates, vdd: float, f_lo: float, periods: int = EDGE_PERIODS):
     fall = np.zeros(NPHASE)
     for s in range(NPHASE):
         for kind, rising, nominal, acc in (("rise", True, s * T / NPHASE, rise), ("fall", False, (s + 1) * T / NPHASE, fall)):
-            tc = _cross(t, gates[s], level, rising)
+            tc = crossings(t, gates[s], level, rising)
             offs = []
             for t0 in starts[:-1]:
                 if tc.size == 0:

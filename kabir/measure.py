@@ -27,6 +27,7 @@ __all__ = [
     "envelope",
     "settle_time",
     "first_crossing",
+    "crossings",
     "rising_crossings",
     "window_mean",
 ]
@@ -209,7 +210,9 @@ def settle_time(t, env, t_start, tol_db=1.0, final_window=20e-9):
     return float(max(t_in, t_start) - t_start)
 
 
-def _crossings(t, v, level, rising):
+def crossings(t, v, level, rising):
+    """Times where v crosses `level` upward (rising) or downward, linearly interpolated
+    between the samples on either side, in time order."""
     t, v = _check_tv(t, v)
     s = np.asarray(v, dtype=float) - level
     if rising:
@@ -221,7 +224,7 @@ def _crossings(t, v, level, rising):
 
 def rising_crossings(t, v, level):
     """All rising crossings of level (linear interpolation), in time order."""
-    return _crossings(t, v, level, True)
+    return crossings(t, v, level, True)
 
 
 def first_crossing(t, v, level, rising=True, after=None):
@@ -230,7 +233,7 @@ def first_crossing(t, v, level, rising=True, after=None):
     The crossing is linearly interpolated between the samples on either side.
     Raises ValueError if there is none.
     """
-    tc = _crossings(t, v, level, rising)
+    tc = crossings(t, v, level, rising)
     if after is not None:
         tc = tc[tc >= after]
     if tc.size == 0:

@@ -49,6 +49,7 @@ import sys
 
 import numpy as np
 
+from .measure import crossings
 from .raw import RawError, read_raw
 
 NPHASE = 10
@@ -65,16 +66,6 @@ def vector(vecs: dict, name: str) -> np.ndarray:
         if key in vecs:
             return np.real(np.asarray(vecs[key], dtype=complex if np.iscomplexobj(vecs[key]) else float))
     raise PhaseError(f"missing vector {name!r} in the raw file")
-
-
-def crossings(t, v, level, rising):
-    """Times where v crosses `level` upward (rising) or downward, interpolated."""
-    s = v - level
-    if rising:
-        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
 
 
 def supply(vecs: dict) -> float:
