@@ -1,14 +1,15 @@
 * late_clk5: enable with the 5 x LO clock starting 2 us late (design review R2, R19)
 *
-* The whole circuit with its sequencer at LO 300 MHz, IF 15 MHz, the LO+IF tone from
-* a 50 ohm source at -30 dBm available through a 100 pF board DC block. After reset, en rises at 5 ns and the sequencer walks to RUN with
-* no clk5 (the LO still locking): clk5 is held low until 2005 ns, then runs (40 ps
-* edges, 50 ohm). The phase generator's clock-enable synchroniser and gate run on
-* clk5, so nothing moves until its first edges. kabir.post late_clk5 prints
-* settle_ns, from clk5's first rising crossing of vdd/2 to the five-path envelope's
-* last entry into +-1 dB of its final value (mean of the last 20 ns), and
-* phase_err_deg over the last whole IF period. Rows at ff_hot (the corner at which a
-* dynamic ring state leaks away fastest).
+* The whole circuit with its sequencer at LO 300 MHz, IF 15 MHz. After reset, en rises
+* at 5 ns and the sequencer walks to RUN with no clk5 (the LO still locking): clk5 is
+* held low until 2005 ns, then runs (40 ps edges, 50 ohm). The LO+IF tone, -30 dBm
+* available from 50 ohm through a 100 pF board DC block, starts 300 ns before clk5.
+* The phase generator's clock-enable synchroniser and gate run on clk5, so nothing
+* moves until its first edges. kabir.post late_clk5 prints settle_ns, from clk5's
+* first rising crossing of vdd/2 to the five-path envelope's last entry into +-1 dB of
+* its final value (mean of the last 20 ns), and phase_err_deg over the last whole IF
+* period. Rows at ff_hot (the corner at which a dynamic ring state leaks away
+* fastest).
 
 * The levels above the leaves (signoff supplies the leaves).
 .include cells/kabir_fold_analog.spice
@@ -32,8 +33,9 @@ Ren en_s en 50
 Vclk5 clk5_s 0 PULSE(0 {vdd} 2005n 40p 40p {0.5/(5*flo)-40p} {1/(5*flo)})
 Rclk5 clk5_s clk5 50
 
-* RF: the LO+IF tone, 50 ohm source, 100 pF board DC block.
-Vemf emf 0 SIN(0 {emf} {flo+fif})
+* RF: the LO+IF tone from 1705 ns (300 ns before clk5: the front end's coupling and bias
+* time constants are <= 10 ns), 50 ohm source, 100 pF board DC block.
+Vemf emf 0 SIN(0 {emf} {flo+fif} 1705n)
 Rsrc emf rfs 50
 Cblk rfs rf_in 100p
 
@@ -57,15 +59,16 @@ Cl4p bb4p 0 0.5p
 Cl4n bb4n 0 0.5p
 Cready ready 0 10f
 
-* Gear with reltol 1e-3 as the other whole-circuit benches, but a 200 ps step limit
-* (not 50 ps): the 2 us wait holds only the RF tone (3.2 ns period, 16 steps) and clk50;
-* once clk5 runs, its 40 ps edges set the step, as in every whole-circuit transient
-* (design notes, "Transient cost"). Neither figure here needs the HRR's accuracy.
+* Gear with reltol 1e-3 as the other whole-circuit benches, but a 1 ns step limit (not
+* 50 ps): until the RF tone starts the circuit holds still but for clk50 and the
+* sequencer; after, the tone's truncation error and clk5's 40 ps edges set the step,
+* as in every whole-circuit transient (design notes, "Transient cost"). Neither figure
+* here needs the HRR's accuracy. (CI time: docs/ci-time.md.)
 .options method=gear reltol=1e-3 klu
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(clk5) v(vdd)
-tran 200p 2290n 0 200p
+tran 1n 2290n 0 1n
 write late_clk5.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) v(clk5) v(vdd)
 .endc
 .end
