@@ -3,8 +3,9 @@
     python3 tools/ci_time.py build/signoff/kabir_fold [build/signoff/npath_core ...]
 
 Each run folder (OUT/spec/BENCH/CORNER[...]) holds the deck signoff wrote at the
-run's start and the log ngspice (and the bench's post) wrote at its end: a run's
-wall time is the span of its files' modification times. Prints a Markdown table:
+run's start and the log ngspice (and the bench's post) wrote at its end, run.log, or
+for a command bench its command.log: a run's wall time is the span of its files'
+modification times. Prints a Markdown table:
 bench, runs, minutes per run (least, most), minutes summed over its runs, and the
 whole span of the configuration's runs. Fails (exit 1) on a folder with no runs.
 """
@@ -26,12 +27,12 @@ def run_spans(out: str) -> dict[str, list[tuple[str, float, float]]]:
         if not os.path.isdir(bdir):
             continue
         for root, _dirs, files in os.walk(bdir):
-            if "run.log" not in files:
+            if "run.log" not in files and "command.log" not in files:
                 continue
             times = [os.path.getmtime(os.path.join(root, f)) for f in files]
             benches.setdefault(bench, []).append((os.path.relpath(root, bdir), min(times), max(times)))
     if not benches:
-        raise ValueError(f"{spec}: no run folder with a run.log")
+        raise ValueError(f"{spec}: no run folder with a run.log or command.log")
     return benches
 
 
