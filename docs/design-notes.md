@@ -362,6 +362,15 @@ form), the schematic or an extracted layout.
   which has no off state of its own, is the largest share: a header switch there is
   the next attempt, then the clocked share by a transient of the split supplies.
 
+## Noise estimate
+
+- **No operating point at ss_cold with the extracted core (open).** The noise bench's
+  .op failed at ss_cold in the CI run of 828f54d ('Transient op failed, timestep too
+  small', after dynamic gmin stepping failed; the taps' rppd loads outside vmax on the
+  way), where the schematic core gave 7.9 dB in the first run. The likely cause is the
+  one the block runs met (R21): baseband pins with no DC path but the off switches. A
+  stretch row: printed as not measured there.
+
 ## Cross-check at typical (docs/runs/crosscheck.md)
 
 - **The closed form has the gain and the phases, not the residues.** On block runs of
