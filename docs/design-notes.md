@@ -373,6 +373,10 @@ form), the schematic or an extracted layout.
 
 ## Cross-check at typical (docs/runs/crosscheck.md)
 
+(That record predates the six-port closed form and the drawn core: it compares the
+first-cut line models with the first run's mixer; `make crosscheck` renews it, not
+run since. The perturbation records in docs/runs/ use the six-port form.)
+
 - **The closed form has the gain and the phases, not the residues.** On block runs of
   the schematic at tt with the "split" line model it gives cg 14.47 dB, HRR3 50.4 dB,
   HRR7 61.4 dB, phase error 0.04 deg; the whole-circuit transient of the same
