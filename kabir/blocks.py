@@ -51,7 +51,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .closedform import CM_SIDEBANDS, LINES, NPATH, NPHASE, SWITCH_MAP, TAPS, FrontEnd, Network
-from .measure import crossings
+from .measure import crossings, edge_offset
 from .raw import RawError, read_raw
 
 __all__ = [
@@ -520,14 +520,11 @@ def parse_edges(t, gates, vdd: float, f_lo: float, periods: int = EDGE_PERIODS):
             for t0 in starts[:-1]:
                 if tc.size == 0:
                     raise BlockError(f"edges: g{s} has no {kind} crossing of vdd/2")
-                d = tc - t0
-                j = int(np.argmin(np.abs(d - nominal)))
-                if abs(d[j] - nominal) > T / (2 * NPHASE):
-                    raise BlockError(
-                        f"edges: g{s} {kind} at {d[j] * 1e12:.1f} ps after g0's rise, not within half a slot of "
-                        f"{nominal * 1e12:.1f} ps (phases missing or out of order)"
-                    )
-                offs.append(d[j])
+                try:
+                    offs.append(edge_offset(tc, t0, nominal, T / (2 * NPHASE)))
+                except ValueError as e:
+                    raise BlockError(f"edges: g{s} {kind} after g0's rise: {e}, half a slot "
+                                     "(phases missing or out of order)") from None
             acc[s] = float(np.mean(offs))
     return rise, fall
 

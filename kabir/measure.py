@@ -29,6 +29,7 @@ __all__ = [
     "first_crossing",
     "crossings",
     "rising_crossings",
+    "edge_offset",
     "window_mean",
 ]
 
@@ -225,6 +226,19 @@ def crossings(t, v, level, rising):
 def rising_crossings(t, v, level):
     """All rising crossings of level (linear interpolation), in time order."""
     return crossings(t, v, level, True)
+
+
+def edge_offset(tc, t0, nominal, tol):
+    """The crossing in `tc` nearest to t0 + nominal, as its offset from t0; ValueError if
+    there is none, or the nearest lies more than `tol` from t0 + nominal."""
+    tc = np.asarray(tc, dtype=float)
+    if tc.size == 0:
+        raise ValueError("no crossing")
+    d = tc - t0
+    j = int(np.argmin(np.abs(d - nominal)))
+    if abs(d[j] - nominal) > tol:
+        raise ValueError(f"nearest crossing {d[j] * 1e12:.1f} ps, not within {tol * 1e12:.1f} ps of {nominal * 1e12:.1f} ps")
+    return float(d[j])
 
 
 def first_crossing(t, v, level, rising=True, after=None):

@@ -49,7 +49,7 @@ import sys
 
 import numpy as np
 
-from .measure import crossings
+from .measure import crossings, edge_offset
 from .raw import RawError, read_raw
 
 NPHASE = 10
@@ -140,14 +140,10 @@ def phase_figures(t, gates, vdd: float, f_clk5: float, periods: int = 4) -> dict
             for arr, tc, nominal, kind in ((rise, r, s * T / NPHASE, "rise"), (fall, f, (s + 1) * T / NPHASE, "fall")):
                 if tc.size == 0:
                     raise PhaseError(f"g{s} has no {kind} in the window")
-                d = tc - a
-                j = int(np.argmin(np.abs(d - nominal)))
-                if abs(d[j] - nominal) > T / (2 * NPHASE):
-                    raise PhaseError(
-                        f"g{s} {kind} at {d[j] * 1e12:.1f} ps after g0's rise, not within half a slot of "
-                        f"{nominal * 1e12:.1f} ps (phases out of order)"
-                    )
-                arr[i, s] = d[j]
+                try:
+                    arr[i, s] = edge_offset(tc, a, nominal, T / (2 * NPHASE))
+                except ValueError as e:
+                    raise PhaseError(f"g{s} {kind} after g0's rise: {e}, half a slot (phases out of order)") from None
     width = fall - rise
     # gap from phase s's fall to phase s+1's rise; 9 -> 0 of the next period
     nxt = np.roll(rise, -1, axis=1)

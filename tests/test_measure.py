@@ -211,3 +211,15 @@ def test_first_crossing_none():
         m.first_crossing(t, np.full(11, 0.2), 0.5)
     with pytest.raises(ValueError, match="after"):
         m.first_crossing(t, t, 0.5, after=0.8)
+
+
+def test_edge_offset_nearest_and_window():
+    """The crossing nearest t0 + nominal, as an offset from t0; beyond the window it fails."""
+    from kabir.measure import edge_offset
+    tc = [1.0e-9, 1.34e-9, 1.70e-9]
+    assert edge_offset(tc, 1.0e-9, 0.333e-9, 0.1e-9) == pytest.approx(0.34e-9, abs=1e-15)
+    assert edge_offset(tc, 1.0e-9, 0.7e-9, 0.1e-9) == pytest.approx(0.70e-9, abs=1e-15)
+    with pytest.raises(ValueError, match="not within"):
+        edge_offset(tc, 1.0e-9, 0.52e-9, 0.1e-9)
+    with pytest.raises(ValueError, match="no crossing"):
+        edge_offset([], 0.0, 0.3e-9, 0.1e-9)
