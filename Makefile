@@ -6,9 +6,13 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
+# One thread a process: signoff runs eight benches at once on the eight cores, and the
+# closed form's numpy would otherwise start a BLAS thread per core in each of them.
+export OMP_NUM_THREADS ?= 1
+export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/kabir_fold.toml
 
-.PHONY: all setup deps seq layout tables mixer test signoff check crosscheck perturb blocks-corners clean
+.PHONY: all setup deps seq layout tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran clean
 all: seq
 
 # Python packages the project imports (pinned in requirements.txt).
@@ -71,6 +75,23 @@ perturb: setup
 # Every block run at each locked corner [R21] (3-5 CPU-min per corner); exit 1 if one fails.
 blocks-corners: deps
 	$(PYTHON) -m kabir.blocks --corners all --workdir build/blocks-corners
+
+# The mismatch bench's per-sample transient [R4, R10] (~14-19 CPU-min a sample, so run
+# here, not by CI's bench): for each seed of MM_SEEDS at MM_CORNER, in one folder on one
+# header and netlist, the block runs and the closed form (hrr3_db, hrr7_db) and the
+# analog level's two-tone transient (tran_hrr3_db); record docs/runs/mismatch-tran.md.
+# MM_SEEDS defaults to the worst sample of the CI run of 828f54d (tt sample 11, 35.2 dB);
+# the netlist is the cells.spice signoff writes for the mismatch bench (one sample of
+# that bench is run to make it). MM_JOBS samples at a time, one ngspice each.
+MM_SEEDS ?= 11
+MM_CORNER ?= tt
+MM_JOBS ?= 2
+MM_CELLS := build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice
+mismatch-tran: deps $(MM_CELLS)
+	$(PYTHON) -m kabir.mismatch --tran --corner $(MM_CORNER) --seeds $(MM_SEEDS) --cells $(MM_CELLS) \
+	  --workdir build/mismatch-tran --jobs $(MM_JOBS) --record docs/runs/mismatch-tran.md
+$(MM_CELLS): build/extracted/npath_core_merged.spice cells/bias.spice cells/lna.spice cells/taps.spice cells/phasegen.spice
+	signoff sim $(CONFIG) mismatch --corner tt --samples 1 -j 1 --out build/mismatch-tran/signoff
 
 clean:
 	rm -rf build

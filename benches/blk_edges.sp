@@ -5,17 +5,26 @@
 * Defined start [R21]: an operating point with the bias on, the ring loaded (ring_load
 * high: A0 = B0 = 1, every other stage 0), the clock gate closed (clk_en low) and clk5
 * low, so every phase is low and no TSPC node is left to float; kabir.blocks checks it
-* (blk_edges_op.raw: every phase and gate net low). Then
-* clk5 starts (tck), ring_load falls (trl), clk_en rises (ten); the phases run within a
-* few clk5 periods, and the run ends `periods` + 2 LO periods later.
+* (blk_edges_op.raw: every phase and gate net low). With oponly=1 the deck stops there
+* (the seed test reads one device quantity). Then
+* clk5 starts (tck), ring_load falls (trl), clk_en rises (ten); the phases run within
+* 8 clk5 periods (g0's first rise ~5.3 ns after ten at tt), and the run ends
+* `periods` + 1.5 LO periods later: one LO period to settle (the first period's edges
+* differ from the next by up to 0.08 ps, later ones by 0.003 ps where the steps land
+* alike), `periods` measured, half a period for the last falls.
 * Controls through 50 ohm with 200 ps edges; clk5 from 50 ohm with 40 ps edges.
-* Solver: gear, reltol 1e-4, 10 ps step cap (edge times to ~0.1 ps).
+* Solver: gear, reltol 1e-4, KLU, 10 ps step cap (the steps are set by the truncation
+* error, median 5.5 ps). Edge times to ~0.1 ps: at tt, four samples, one measured
+* period (16.7 ns) against two (21.7 ns, sparse solver) moves the edges by <= 0.1 ps
+* and HRR3/HRR7 by <= 0.05 dB, with 25% fewer time points and 0.72x the CPU; reltol
+* 3e-4 moves them by 0.3 ps and 1e-3 by 1 ps (design notes, "Edge runs").
 
-.param flo=300e6 fif=15e6 periods=2 vpin=0.25
+.param flo=300e6 fif=15e6 periods=1 vpin=0.25
 .param tck=1n trl=2n ten=3n
-.param tstop={ten + 8/(5*flo) + (periods + 2)/flo}
+.param tstop={ten + 8/(5*flo) + (periods + 1.5)/flo}
 .param tstep=10p
-.csparam tstop={tstop} tstep={tstep}
+.param oponly=0
+.csparam tstop={tstop} tstep={tstep} oponly={oponly}
 
 Vdd vdd 0 {vdd}
 
@@ -71,12 +80,14 @@ Rb3n bb3n pin_cm 1g
 Rb4p bb4p pin_cm 1g
 Rb4n bb4n pin_cm 1g
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .control
 op
 write blk_edges_op.raw v(vdd) v(clk5) v(ring_load) v(clk_en) v(xana.ph0) v(xana.ph1) v(xana.ph2) v(xana.ph3) v(xana.ph4) v(xana.ph5) v(xana.ph6) v(xana.ph7) v(xana.ph8) v(xana.ph9) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
+if oponly = 0
 save v(vdd) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
 tran $&tstep $&tstop 0 $&tstep
 write blk_edges.raw v(vdd) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
+end
 .endc
 .end

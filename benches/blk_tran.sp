@@ -1,10 +1,14 @@
 * blk_tran: transient of the analog level (kabir_fold_analog) with sequencer-free bench
-* controls, three RF tones in turn (LO+IF, 3LO+IF, 7LO+IF); the transistor side of the
-* closed-form cross-checks (tools/crosscheck.py --perturb).
+* controls, the RF tones in turn (LO+IF, 3LO+IF, 7LO+IF); the transistor side of the
+* closed-form cross-checks (tools/crosscheck.py --perturb) and of the mismatch bench's
+* per-sample transient (python3 -m kabir.mismatch --tran: two tones back to back, with
+* t3=180n, t7 past the end and tstop=350n).
 *
-* Run by kabir.blocks.run_tran (tools/crosscheck.py --perturb), which includes the corner header
-* (models, temperature, `.param vdd`) and the cell netlists ahead of this deck, and may
-* override any `.param` below by a later `.param` line.
+* Run by kabir.blocks.run_tran and kabir.mismatch.run_tran2, which include the corner
+* header (models, temperature, `.param vdd`; with mismatch, `.option seed`) and the cell
+* netlists ahead of this deck, and may override any `.param` below by a later `.param`
+* line. With oponly=1 the deck stops after its operating point (the seed test reads one
+* device quantity there).
 *
 * Start: an operating point with the bias on, the ring loaded (ring_load high) and the
 * clock gate closed (clk_en low, clk5 low): every phase low, every TSPC stage forced;
@@ -20,7 +24,8 @@
 .param flo=300e6 fif=15e6 emf=0.02 vpin=0.25
 .param tck=1n trl=2n ten=3n
 .param t3=180n t7=355n tstop=525n
-.csparam tstop={tstop}
+.param oponly=0
+.csparam tstop={tstop} oponly={oponly}
 
 Vdd vdd 0 {vdd}
 
@@ -81,11 +86,13 @@ Rb4n bb4n pin_cm 1g
 .control
 op
 write blk_tran_op.raw v(vdd) v(bias_en) v(ring_load) v(clk_en) v(clk5) v(xana.ph0) v(xana.ph1) v(xana.ph2) v(xana.ph3) v(xana.ph4) v(xana.ph5) v(xana.ph6) v(xana.ph7) v(xana.ph8) v(xana.ph9) v(xana.ap) v(xana.an) v(xana.bp) v(xana.bn) v(xana.cp) v(xana.cn)
+if oponly = 0
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(xana.ph0) v(tone) v(vdd) vdd#branch
 tran 50p $&tstop 0 50p
 let ph0 = v(xana.ph0)
 let idd = -vdd#branch
 write blk_tran.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(tone) v(vdd) idd
+end
 .endc
 .end

@@ -5,7 +5,9 @@
 * block, and both clocks running from the start. After reset, en rises at 5 ns;
 * kabir.post enable takes the five-path envelope |sum_k v_k exp(-j 72k deg)|, averaged
 * over one LO period, and prints settle_ns: from en rising to its last exit from
-* +-1 dB of its final value (the mean over the last 20 ns).
+* +-1 dB of its final value (the mean over the last 20 ns, 340-360 ns: 40 ns after the
+* row's 300 ns limit; the CI run of 828f54d, run to 480 ns, gave the same settle times
+* within 0.1 ns and final values within 0.15% at every corner when cut at 360 ns).
 
 * The levels above the leaves (signoff supplies the leaves).
 .include cells/kabir_fold_analog.spice
@@ -54,13 +56,15 @@ Cl4p bb4p 0 0.5p
 Cl4n bb4n 0 0.5p
 Cready ready 0 10f
 
-* Gear with reltol 1e-3 and a 50 ps step limit: HRR within ~1 dB of reltol 1e-4 and
-* a 10 ps limit on the switch core, at half the time (docs/design-notes.md).
-.options method=gear reltol=1e-3 klu
+* Trapezoidal with reltol 1e-3 and a 50 ps step limit: ~22% fewer time points than
+* gear with the same limits (the mixer bench at tt and ss_hot: 34.7k against 43.7k
+* points at ss_hot), and this bench's figure is an envelope that settles to 1 dB, not
+* an HRR (design notes, "Transient cost"; CI time: docs/ci-time.md).
+.options method=trap reltol=1e-3 klu
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
 + v(en) v(vdd)
-tran 50p 480n 0 50p
+tran 50p 360n 0 50p
 write enable.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) v(en) v(vdd)
 .endc
 .end

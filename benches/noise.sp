@@ -44,6 +44,20 @@ Cl3p bb3p 0 0.5p
 Cl3n bb3n 0 0.5p
 Cl4p bb4p 0 0.5p
 Cl4n bb4n 0 0.5p
+* Baseband pins: a 1 Gohm path to ground each, beside the next stage's 0.5 pF. With
+* every switch off they have no other DC path, and the operating point failed at ss_cold
+* with the extracted core (as the block runs did before R21); the 1 Gohm paths add
+* ~1e-29 A^2/Hz each at nodes that the off switches isolate from tap B's output.
+Rb0p bb0p 0 1G
+Rb0n bb0n 0 1G
+Rb1p bb1p 0 1G
+Rb1n bb1n 0 1G
+Rb2p bb2p 0 1G
+Rb2n bb2n 0 1G
+Rb3p bb3p 0 1G
+Rb3n bb3n 0 1G
+Rb4p bb4p 0 1G
+Rb4n bb4n 0 1G
 * Absolute temperature of the run, for 4kTR.
 Btk tk 0 V = temper + 273.15
 

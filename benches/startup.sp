@@ -39,7 +39,8 @@ vdd_a vdda 0 pwl(0 0 20u {vdd})
 ven en 0 pwl(0 0 20u {vdd} 21u {vdd} 21.0002u 0 22u 0 22.0002u {vdd})
 
 xb vddb 0 en vddb 0 0 0 vddb 0 0 0 vddb 0 0 0 vddb 0 0 0 i_cg i_cs i_tu i_tc bias
-xl vdda 0 rf lp ln i_cg i_cs lna
+* the LNA's power-down header follows bias_en, as in the analog level
+xl vdda 0 rf lp ln i_cg i_cs en lna
 xt vdda 0 lp ln i_tu i_tc ap an bp bn cp cn taps
 * tap lines: ten switch drains (10 um, L 0.13 um) and ~150 um of wire each, ~150 fF
 cap ap 0 150f

@@ -36,7 +36,8 @@ vdd_b vddb 0 {vdd}
 vdd_l vddl 0 {vdd}
 vdd_t vddt 0 {vdd}
 xb vddb 0 vddb vddb 0 0 0 vddb 0 0 0 vddb 0 0 0 vddb 0 0 0 i_cg i_cs i_tu i_tc bias
-xl vddl 0 rf lp ln i_cg i_cs lna
+* the LNA's power-down header on: its bias_en pin tied high
+xl vddl 0 rf lp ln i_cg i_cs vddb lna
 xt vddt 0 lp ln i_tu i_tc ap an bp bn cp cn taps
 xc vddt 0 0 0 0 0 0 0 0 0 0 0 ap an bp bn cp cn b0p b0n b1p b1n b2p b2n b3p b3n b4p b4n npath_core
 cl0p b0p 0 0.5p

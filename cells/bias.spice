@@ -36,7 +36,16 @@
 * ---- core (beta multiplier) ----
 * NMOS pair at L = 1 um, 4 um fingers; MN1 16 um carries 25 uA: ID/W 1.56 uA/um,
 * gmid nmos L=1.0 gm/ID=16 (weak-moderate inversion, VGS ~0.29 V); K = 4.
-xcore nb pb vss bias_bm
+xcore nb d2 vss bias_bm
+* MSW: MN2's drain switch, open in power-down. There pb is pulled to vdd and nb to vss,
+* which left MN2 (64 um at L 1 um) with the full supply across it: 0.88 uA at ff_hot,
+* the block's whole share (.op per device). NMOS leaks more per um at long L in this kit
+* (ff_hot, VGS 0, VDS 1.32 V: 3.7 / 17 / 23 nA/um at L 0.13 / 0.26 / 1 um), so the
+* switch is short: W 10 um, L 0.13 um, 37 nA off at ff_hot (block 0.22 uA in all).
+* Running, its gate is at vdd and its drain at pb (0.55-0.86 V); its drop lowers MN2's
+* VDS, and so IREF by 1.6-3.8 % over the corners: against the design value -2.7 to
+* +0.7 %, was +1.1 to +3.2 % (startup bench)
+XMSW pb bias_en d2 vss sg13_lv_nmos w=10u l=0.13u ng=2
 * PMOS mirror 1:1, 40 units each (25 uA, gm/ID 11, VSG ~0.50 V at tt)
 XMP1 pb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=40
 XMP2 nb pb vdd vdd sg13_lv_pmos w=20u l=1u ng=40

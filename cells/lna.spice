@@ -27,7 +27,7 @@
 *  Bleeders: MPB (5 x MPD, 0.8 mA at tt) and MPBS (6 x MPD, 1.0 mA) supply part of the
 *      CG and CS DC currents, so the loads can be RCG = 650 and RCS = 950 ohm with the
 *      drains at 0.85 V and 0.57 V (tt; CG VDS >= 0.39 V and CS VDS >= 0.45 V at every
-*      corner).  The gain is gm x R, and without bleeders the DC drop capped the loads
+*      corner without the header MPH; with it, 0.442 V at ss_hot, LNA bench).  The gain is gm x R, and without bleeders the DC drop capped the loads
 *      at ~420 ohm (design notes).
 * Operating point at tt (schematic): MCG gm 19.3 + gmb 2.0 mS, gds 1.1 mS; MCS gm
 * 19.5 mS; MSK gds 1.3 mS; rf_in 0.27 V, lp 0.85 V, ln 0.57 V, vcg 0.73 V.
@@ -39,11 +39,29 @@
 *  From bias_en to the LNA+taps RF gain within 1 dB: 98 ns at tt, 148 ns at ss_cold.
 * Power at tt: (1.33 + 1.68 + 0.17 + 0.16) mA x 1.2 V = 4.0 mW (<= 5 mW); the 100 uA
 * of bias current is the bias block's.
-* Power-down: the bias block pulls i_cg and i_cs to vss; the sink, the CS, the copy
-* MSKC and so the PMOS mirror and bleeders carry no current: 2.5 uA of leakage at
-* ff_hot (MSK 1.0, MCS 0.8, MPD/MP2 0.7 uA); rf_in floats low.
+* Power-down: the bias block pulls i_cg and i_cs to vss, and bias_en low opens the
+* header MPH above the whole block (below): 2.5 uA of leakage at ff_hot without it
+* (MSK 1.0, MCS 0.8, MPD/MP2 0.7 uA), MPH's off current with it; rf_in floats low.
 *
-.subckt lna vdd vss rf_in lp ln i_cg i_cs
+.subckt lna vdd vss rf_in lp ln i_cg i_cs bias_en
+
+* ---- power-down header ----
+* The LNA had no off state of its own: in power-down its gates sit at 0 V with the
+* full supply across MCG/MSK (1.04 uA), MCS (0.78 uA) and the PMOS mirror MPD/MP2
+* (0.70 uA), 2.5 uA at ff_hot by .op, and 5.9 uA in the powerdown bench's window,
+* where rf_in (on the board's 100 pF) has not yet charged up by leakage and MCG sits at
+* VGS +85 mV. Every device of the block now hangs from vddh, switched from vdd by MPH;
+* in power-down vddh collapses and the block's leakage is MPH's own off current.
+* MPH: PMOS L 0.26 um (off current x on resistance is least at L 0.26-0.5 um: at ff_hot
+* 3.25 / 0.93 / 0.48 / 0.25 nA/um at L 0.13 / 0.18 / 0.26 / 0.5 um; R_on x W at ss_hot
+* 2937 / 4071 / 5669 / 10227 ohm um, W = 10 um switch sweeps), 768 um (64 fingers of
+* 12 um): R_on 7.4 ohm at ss_hot (~22 mV at the block's 2.9 mA: lp, ln 11 and 10 mV
+* lower, gain -0.12 dB, LNA bench); off 0.37 uA at ff_hot
+XMPH vddh en_bl vdd vdd sg13_lv_pmos w=768u l=0.26u ng=64
+* en_bl = not bias_en, from vdd (not vddh); NMOS 4 um pulls MPH's ~1.8 pF gate low
+* (~1.4 ns), PMOS 1 um holds it high in power-down
+XMEIP en_bl bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMEIN en_bl bias_en vss vss sg13_lv_nmos w=4u l=0.13u
 
 * ---- common gate ----
 * MCG: L 0.18 um, 207 um (30 fingers of 6.9 um), 1.5 mA design (1.33 at tt): ID/W
@@ -60,7 +78,7 @@ XRXR xr vss vss rppd w=2u l=11.36u
 * CDCG: CG gate to AC ground, 3.3 pF (cap_cmim 46.9 x 46.9 um); Cgs(MCG)/CDCG ~ 4 %
 XCDCG vcg vss cap_cmim w=46.9u l=46.9u
 * RCG: CG load, 650 ohm (rppd w 8 um: 32.4 ohm/um + 8.8 ohm ends, l 19.78 um)
-XRCG vdd lp vss rppd w=8u l=19.78u
+XRCG vddh lp vss rppd w=8u l=19.78u
 
 * ---- input current sink ----
 * MSK: L 0.26 um, 230 um (30 fingers of 7.67 um), 1.5 mA: ID/W 6.5 uA/um,
@@ -76,11 +94,11 @@ XCDSK i_cg vss cap_cmim w=36.5u l=36.5u
 XMSKC vpd i_cg vss vss sg13_lv_nmos w=23u l=0.26u ng=3
 * MPD/MP2: PMOS 1:1, L 0.26 um, 20 um (4 fingers of 5 um), 150 uA: ID/W 7.5 uA/um,
 * gmid pmos L=0.26 gm/ID=8
-XMPD vpd vpd vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4
-XMP2 vcg vpd vdd vdd sg13_lv_pmos w=20u l=0.26u ng=4
+XMPD vpd vpd vddh vddh sg13_lv_pmos w=20u l=0.26u ng=4
+XMP2 vcg vpd vddh vddh sg13_lv_pmos w=20u l=0.26u ng=4
 * bleeders, same fingers as MPD: MPB 20 fingers (5 x 150 uA), MPBS 24 fingers (6 x 150 uA)
-XMPB lp vpd vdd vdd sg13_lv_pmos w=100u l=0.26u ng=20
-XMPBS ln vpd vdd vdd sg13_lv_pmos w=120u l=0.26u ng=24
+XMPB lp vpd vddh vddh sg13_lv_pmos w=100u l=0.26u ng=20
+XMPBS ln vpd vddh vddh sg13_lv_pmos w=120u l=0.26u ng=24
 
 * ---- common source ----
 * MCS: L 0.18 um (gm/gds ~1.5x that of 0.13 um at VDS ~0.5 V), 130 um (32 fingers of
@@ -98,7 +116,7 @@ XRB i_cs vgs vss rppd w=1u l=5.57u
 * divider ~0.86 at 315 MHz; PLUS (top plate) on the high-impedance gate, MINUS on rf_in
 XCC vgs rf_in cap_cmim w=44.7u l=44.7u
 * RCS: CS load, 950 ohm (rppd w 8 um, l 29.03 um); sets ln's gain equal to lp's
-XRCS vdd ln vss rppd w=8u l=29.03u
+XRCS vddh ln vss rppd w=8u l=29.03u
 
 * ---- wire loads (estimated) ----
 Cw_lp lp vss 15f ; ~100 um Metal2 to the taps' coupling capacitors at 0.15 fF/um

@@ -16,9 +16,12 @@ blk_switches.sp  R_on of the sixty switches (one phase's gate net driven at a ti
                  1 A at 1 kHz into the six hold pins it connects).
 blk_hold.sp      hold capacitors and pin capacitances to ground at f_if.
 blk_edges.sp     g0..g9 crossings of vdd/2 with the phases running, from a checked
-                 operating point (bias on, ring loaded, clock gate closed, clk5 low).
+                 operating point (bias on, ring loaded, clock gate closed, clk5 low);
+                 one LO period measured after one to settle (16.7 ns at 300 MHz).
 blk_tran.sp      the transient of the analog level with the three tones in turn (the
-                 transistor side of the cross-checks), measured by kabir.post mixer.
+                 transistor side of the cross-checks), measured by kabir.post mixer;
+                 with two (LO+IF, 3LO+IF) the mismatch bench's per-sample transient
+                 (kabir.mismatch --tran).
 
 Python runs a deck by writing a short wrapper into the work folder: the corner header
 (models, temperature, `.param vdd`), the cell netlists, the deck itself, then `.param`
@@ -86,7 +89,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TONES = tuple(range(1, 8))  # n of the tones n f_lo + f_if in the taps run
 R_ON_FREQ = 1e3  # Hz: hold capacitors open, switch resistances real
 LOW_FRAC = 0.1  # a gate or phase net below this fraction of vdd counts as low
-EDGE_PERIODS = 2  # LO periods averaged for the edge times
+EDGE_PERIODS = 1  # LO periods measured for the edge times, after one to settle (blk_edges)
 
 
 class BlockError(RuntimeError):

@@ -16,6 +16,7 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
                                                           10 drivers, 60 switches, 5 hold caps]==> bb0..4 p/n
  clk50, rst_n, en --[seq]--bias_en, ring_load, clk_en
                        \--> [bias: beta multiplier, start-up, pd, 4 trim DACs] --> i_cg i_cs i_tu i_tc
+ bias_en also opens the LNA's supply header (power-down) and gates clk5 in phasegen.
 ```
 
 ## Results

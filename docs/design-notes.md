@@ -15,6 +15,32 @@ form), the schematic or an extracted layout.
   points, 223 s, HRR3 39.09 dB against 39.23 dB and HRR7 48.54 against 47.65 dB
   (trapezoidal with the same limits: 183 s, 38.96 and 48.64 dB; schematic core,
   ideal sources; runs outside the project, not kept).
+- **CI over its 90-minute budget.** The CI run of 828f54d took 98.6 minutes and the
+  landing run 100.8 (docs/ci-time.md). Causes and fixes, each measured: the enable
+  bench ran to 480 ns where its envelope is flat from ~250 ns (cut at 360 ns, the
+  CI run's raw files give the same settle times within 0.1 ns at every corner);
+  the noise bench spent 14 CPU-min failing its operating point at ss_cold (fixed,
+  see "Noise estimate"); and the mode-change and power-down benches use the
+  trapezoidal method. The mixer bench with `method=trap` and otherwise the same
+  options (extracted core, `signoff sim` of a copy of benches/mixer.sp, build/trap/,
+  not kept) took 34,677 time points at ss_hot against gear's 43,703 in the CI run,
+  and 38.8 against 49.7 CPU-min at tt, with HRR3 55.62 / 39.09 dB at tt / ss_hot
+  against gear's 55.09 / 39.95, HRR7 48.85 / 45.02 against 48.89 / 45.20, gain
+  within 0.02 dB. The HRR benches (mixer, iip3) keep gear: neither method is the
+  reference, and ~0.9 dB moved at ss_hot. enable (an envelope to 1 dB) takes trap:
+  settle times within 0.8 ns of gear's at every corner, 15-22 against 24-36
+  CPU-min (`signoff sim ... enable`, each corner, build/signoff/pv_enable_*, not
+  kept). late_clk5 keeps gear: with trap and its 1 ns step limit it stopped at
+  0.46 ns at ff_hot ('Timestep too small', node clk50). powerdown keeps gear: trap
+  took as long (6-7 CPU-min) and read 2.71 against 2.37 uA at tt. The fast corners take ~55%
+  more time points than the slow ones (69,154 at ff_cold against 43,703 at ss_hot,
+  about 113 per ns through every clk5 period, steps of ~9 ps even between edges),
+  so the ff mixer runs (~62 CPU-min) set the floor of the whole run. The late_clk5
+  bench, which signoff starts only after every locked row's run, set the end of the
+  whole run: it now ends 200 ns after clk5 starts, not 285 ns (24.3 against 30.0
+  CPU-min at ff_hot; settle 8.26 ns, phase error 0.088 deg, `signoff sim` at
+  ff_hot with the LNA header of "Power-down (R3)", extracted core); it measures a
+  settle of up to ~180 ns, where the design's is 8 ns.
 
 - **Co-simulating the sequencer gained nothing (R13).** The sequencer's gate netlist
   (`build/seq/seq_netlist.v` on the kit's cell Verilog, Icarus with -gno-specify)
@@ -73,9 +99,19 @@ form), the schematic or an extracted layout.
   were sized for ~110 fF of gate line; the whole-circuit benches now run on this
   extraction, and the README's figures say what it gives.
 - **Hold fraction a off at the slow corners (open).** The core bench gives a = 0.079
-  at ss_cold and 0.083 at ss_hot (0.109 tt) against 0.12 +- 25% (R6); the schematic
-  alone gives 0.081 at ss_cold: the switches' R_on is ~300 ohm there by the time
-  constant, where the sizing took 199 ohm at ss_hot. Pending `hold_a`, attempt 1.
+  at ss_cold and 0.083 at ss_hot (0.109 tt) against 0.12 +- 25% (R6; extracted core).
+  Cause (docs/runs/hold-attempts.md, schematic runs and a linearised copy of the
+  bench): a = T_slot / (2 (R_s + R_on) C_d), and over the corners cap_cmim's +-10%
+  moves C_d by x1.19 and R_s + R_on moves by x1.39, a spread of 1.65 against the
+  window's 1.67; R_on is 269 ohm at ss_cold, not the 199 ohm the sizing took from
+  the switch table (one 10 um finger at ss_hot): the core's 2.5 um fingers add 31%
+  at ss_cold. No kit resistor tracks the other way. Attempts 2 (switches 20 um in
+  5 um fingers, hold halves 29.3 um, drivers x1.5: a 0.101-0.142, schematic) and 3
+  (30 um: 0.103-0.138) meet the row; neither is landed, as each needs the core
+  redrawn and adds to two rows that already miss (power-down +0.5 / +1.0 uA at
+  ff_hot, even/odd width +5 / +14 ps at ss_hot). With the taps' rppd as the source
+  instead of the bench's ideal 400 ohm, the spread is 1.92 for the committed core
+  and 1.66 for attempt 2. Pending `hold_a`, attempts 1-3.
 
 ## Closed form
 
@@ -150,7 +186,8 @@ form), the schematic or an extracted layout.
   after bias_en at tt and 180 ns at ss_cold (scratch transient, 315 MHz tone).
   Fix: 2 pF, 1 pF and 3 pF (RB 1.5 kohm): 98 ns and 148 ns, gain -0.2 dB.
 - **Power-down leakage.** 2.5 uA at ff_hot (MSK 1.0, MCS 0.8, MPD/MP2 0.7 uA):
-  the block has no enable of its own; its gates are at 0 V.
+  the block had no enable of its own; its gates are at 0 V. Fixed by a header (see
+  "Power-down (R3)", attempt 2).
 
 ## taps
 
@@ -250,6 +287,26 @@ form), the schematic or an extracted layout.
 - **A vector made in .control vanishes.** A `let` vector made after an analysis is not
   found once the next analysis changes the current plot ('no such variable'). Fix:
   make sweep limits in the `const` plot before the `op`, or use `set` variables.
+
+- **Edge runs were two thirds of a mismatch sample.** blk_edges ran 21.7 ns (two
+  measured LO periods after two of start-up) with the sparse solver, reltol 1e-4 and
+  a 10 ps cap: ~4000 time points, 2.76 of 4.20 CPU-min per sample at tt. The steps
+  are set by the truncation error (median 5.5 ps), not the cap; reltol sets the edge
+  accuracy: 3e-4 moved edges by up to 0.3 ps, 1e-3 by 1 ps (HRR3 0.06 dB, HRR7 0.1 dB
+  on one sample), so neither was kept. KLU alone saved ~4% at equal load. Edges
+  repeat from period to period within 0.12-0.19 ps where the steps land differently,
+  0.003 ps where they land alike, and the first period after the start differs from
+  the next by 0.08 ps. Fix: one period measured after one to settle, the run ending
+  half a period later (16.7 ns), KLU: 25% fewer points, 0.72x the CPU, edges within
+  0.1 ps, HRR3 and HRR7 within 0.05 dB on seeds 1-4 at tt (`signoff sim` of the
+  mismatch bench before and after, closed form on block runs). Not run at the other
+  corners.
+- **The per-sample transient at 20 mV is 2.5-2.8 dB above the closed form.** tt
+  sample 11 (the CI run's worst, closed form 35.13 dB): transient 37.62 dB at 20 mV,
+  35.35 at 2 mV, worst path 4 in all three; sample 4: 40.86 against 38.03 at 20 mV
+  (path 0 against 4). Cause: the taps compress at -30 dBm ("The closed form is
+  linear" above). The closed form matches the transistors in the linear regime on the
+  same chip (docs/runs/mismatch-tran.md, `make mismatch-tran`, extracted core).
 
 ## taps: the A/C compensation value (R6)
 
@@ -362,14 +419,41 @@ form), the schematic or an extracted layout.
   which has no off state of its own, is the largest share: a header switch there is
   the next attempt, then the clocked share by a transient of the split supplies.
 
+- **Attempt 2: the shares by a transient, a header on the LNA and a drain switch in
+  the bias core.** The powerdown bench with each leaf on its own copy of the supply
+  source (ff_hot, schematic leaves, extracted core, 7.6 CPU-min; the earlier form,
+  0 V sources in series from one supply node that carries no device, was still
+  running after 15) splits 12.59 uA as LNA 5.95, sequencer 3.15, phasegen 1.15, bias
+  1.07, core 1.02, taps 0.25 uA. With both clocks held low the sequencer falls to
+  0.30 and phasegen to 0.97 uA: 3.0 uA is clock activity (the en synchroniser and
+  the clock gate on clk50, phasegen's input NAND on clk5), the rest leakage. The
+  "~2.9 uA not located" was the LNA: it draws 2.4x its .op figure in the bench's
+  window because rf_in, on the board's 100 pF, charges by leakage for microseconds
+  after the supply ramp and MCG conducts at VGS +85 mV (LNA alone: 5.96 uA at 0.2 us,
+  3.38 at 2.9 us). The bias share is MN2 (64 um, L 1 um) with the full supply across
+  it (0.88 uA). Fix: a PMOS header MPH (768 um, L 0.26 um) above the whole LNA, off
+  with bias_en (the LNA gains a bias_en pin), and a 10 um switch in MN2's drain.
+  Result: 6.16 uA at ff_hot (LNA 0.37, bias 0.22 uA) and 2.18 uA at tt; LNA gain
+  -0.11 dB at tt and -0.12 dB at ss_hot, CS VDS 0.442 V at ss_hot (0.452 before);
+  IREF 1.6-3.8% lower (-2.7 to +0.7% from its design value); enable at tt 167.6 ns
+  (was 167.8). Runs of copies of the cells with `signoff sim` at the corners named
+  (schematic leaves, extracted core); the whole run's figures are in the README.
+- **Longer L does not cut NMOS leakage in this kit.** At ff_hot, VGS 0, VDS 1.32 V
+  (W 10 um sweeps): NMOS 3.7 / 17 / 23 nA/um at L 0.13 / 0.26 / 1 um; PMOS 3.25 /
+  0.48 / 0.15 nA/um at L 0.13 / 0.26 / 1 um. The R14 aim, longer L where the leakage
+  is subthreshold, holds for the PMOS only; so the header is a PMOS at L 0.26 um
+  (least off current x on resistance) and the bias switch an NMOS at L 0.13 um.
+
 ## Noise estimate
 
-- **No operating point at ss_cold with the extracted core (open).** The noise bench's
-  .op failed at ss_cold in the CI run of 828f54d ('Transient op failed, timestep too
+- **No operating point at ss_cold with the extracted core.** The noise bench's .op
+  failed at ss_cold in the CI run of 828f54d ('Transient op failed, timestep too
   small', after dynamic gmin stepping failed; the taps' rppd loads outside vmax on the
-  way), where the schematic core gave 7.9 dB in the first run. The likely cause is the
-  one the block runs met (R21): baseband pins with no DC path but the off switches. A
-  stretch row: printed as not measured there.
+  way, 14 CPU-min), where the schematic core gave 7.9 dB in the first run. Cause: the
+  baseband pins had no DC path but the off switches (as in the block runs before
+  R21). Fix: 1 Gohm from each baseband pin to ground in benches/noise.sp; the .op
+  converges and the estimate is 7.79 dB at ss_cold in 24 s (`signoff sim
+  signoff/kabir_fold.toml noise --corner ss_cold`, extracted core).
 
 ## Cross-check at typical (docs/runs/crosscheck.md)
 

@@ -11,10 +11,10 @@ item stands in `signoff/pending` with its reason.
 |---|---|---|---|
 | R1 | five bias-only units on taps A and C, so all three taps draw 13 units of current: equal output common mode, drain capacitance and pole | row `tap_cm` (`taps.cm_spread_mv` <= 5 mV, every corner); rows `hrr3` at every corner | built: `cells/taps.spice`, `benches/taps.sp` |
 | R2 | ring A self-correcting (stage 0 takes NOR of stages 0-3), ring B samples ring A on the falling edge, ring_load forces A0 = B0 = 1, the gate idles low, phases low while gated | `cells/phasegen.spice`; row `pause_order` (`benches/pause.sp`: clk5 held low 5 us, then high 5 us, in RUN at ff_hot; phases resume in order); rows `late_clk5_settle`, `late_clk5_function` (`benches/late_clk5.sp`, whole circuit at ff_hot, clk5 starting 2 us after en) | built; open find: with clk5 held high at ff_hot ph2 and ph9 stay high together during the hold (design notes) |
-| R3 | every sequencer flop but the en synchroniser behind a kit clock gate (sg13g2_lgcp_1) in OFF; powerdown bench with clk50 and clk5 running | `rtl/seq.sv`; row `powerdown_current` from `benches/powerdown.sp`, both clocks running | built; the row is unmet at ff_hot (12.27 uA, pending `powerdown_current`, attempt 1) |
-| R4 | one mismatch command per sample on `kabir_fold_analog`, block runs in decks with the leaves in the same order; the closed form takes tap gains per tone, line impedance, switch resistances, edge times | `cells/kabir_fold_analog.spice` fixes the instance order; `kabir/closedform.py` takes per-tone tap gains, line capacitance, sixty switch resistances and edge times (tests in `tests/test_closedform.py`); the per-sample bench and the seed test | closed form built; mismatch bench pending (`hrr3_mismatch`, `model_hrr3_worst`, `transistor_hrr3_worst`) |
+| R3 | every sequencer flop but the en synchroniser behind a kit clock gate (sg13g2_lgcp_1) in OFF; powerdown bench with clk50 and clk5 running | `rtl/seq.sv`; row `powerdown_current` from `benches/powerdown.sp`, both clocks running; the LNA's header and the bias core's drain switch (`cells/lna.spice`, `cells/bias.spice`) | built; the row is met at ff_hot (6.16 uA in a `signoff sim` of the powerdown bench; the whole run's figure is in the README) |
+| R4 | one mismatch command per sample on `kabir_fold_analog`, block runs in decks with the leaves in the same order; the closed form takes tap gains per tone, line impedance, switch resistances, edge times | `cells/kabir_fold_analog.spice` fixes the instance order; `kabir/closedform.py` takes per-tone tap gains, line capacitance, sixty switch resistances and edge times (tests in `tests/test_closedform.py`); the `mismatch` command bench (`kabir/mismatch.py`, row `hrr3_mismatch`, 16 samples at tt); the per-sample two-tone transient by `make mismatch-tran` (docs/runs/mismatch-tran.md); the seed test `tests/test_seed.py` (one device's mismatch equal in a block deck and the transient deck of one seed, different for another) | `hrr3_mismatch` built and met; the transient's stretch row is measured outside CI for chosen seeds (its 16 samples would take 4-5 CPU-hours) and the model's waits for the model (pending `mismatch_stretch_rows`) |
 | R5 | R_on ~30% of R_load + R_on (drive ~2 mW); 16 mismatch samples; one start for the three tones in `mixer`; a timed tt transient first | switch W = 10 um in `cells/npath_core.spice` (31% at ss_hot, from `docs/tables-gmid.md`); row `supply_power`; the timed transient and the CI time table in `docs/ci-time.md` | built |
-| R6 | taps A and C unequal by design (A weaker, C stronger, by load), value from the closed form | `kabir.closedform.compensation`; tests of the a -> 0 limit and the compensated null in `tests/test_closedform.py`; rows `hrr3`, `hrr7` at every corner | built |
+| R6 | taps A and C unequal by design (A weaker, C stronger, by load), value from the closed form | `kabir.closedform.compensation`; tests of the a -> 0 limit and the compensated null in `tests/test_closedform.py`; rows `hrr3`, `hrr7` at every corner | built; the hold fraction a of the core stays outside 0.09-0.15 at the slow corners (pending `hold_a`, attempts 1-3, docs/runs/hold-attempts.md) |
 | R7 | start-up sense that clears at every corner; ramp case with bias_en high | rows `startup_injector` (`startup.inj_pct` <= 1) and `startup_reference` (`startup.iref_err_pct` within +-10 %); locked row `bias_startup` | built |
 | R8 | phasegen block bench at 0.85 and 1.75 GHz at every corner | rows `phases_present`, `phase_gap`, `eo_width`, `same_parity_skew` (`benches/phasegen.sp`, `kabir/phases.py`, tests in `tests/test_phases.py`) at both band edges, every corner | built; `eo_width` and `same_parity_skew` unmet at the slow corners at 1.75 GHz (pending, attempt 1) |
 | R9 | gain budget restated with line charge and coupling; coupling cap >= 10x the tap input | row `conversion_gain` at every corner; coupling capacitors in `cells/taps.spice` | built |
@@ -22,7 +22,7 @@ item stands in `signoff/pending` with its reason.
 | R11 | one matched clock split for both rings | `cells/phasegen.spice` (transmission gate and inverter into equal tapers); row `eo_width` (signed, -10..+10 ps) at 0.85 and 1.75 GHz, every corner | built: +1.7 ps at tt (first cut +72.7); unmet at the slow corners at 1.75 GHz and at ff_hot (pending `eo_width`, attempt 1); the 49/51% duty run is in the design notes |
 | R12 | find the ss_cold HRR3 mechanism before changing sizes; aim >= 41 dB at every corner | design notes (phasegen, "Stage 0 early"): ring A stage 0's slow NAND4 cut phase 1 short by ~12 ps at ss_cold; fix NAND4 4/4 um; rows `hrr3`, `hrr7` at every corner | mechanism found and fixed; the README's mixer figures say what the corners give |
 | R13 | co-simulate the sequencer's gate netlist in the long benches; keep its transistors where their analog behaviour is the figure | d_cosim built and timed: no gain in this ngspice (XSPICE instances add ~60% time points; design notes, "Co-simulating the sequencer gained nothing"); CI time table `docs/ci-time.md` | the benches keep the sequencer's transistors; the whole run's time is in `docs/ci-time.md` |
-| R14 | each block's power-down share measured, then cut at its source | `docs/design-notes.md` (Power-down); row `powerdown_current` | unmet at ff_hot (pending, attempts in the pending row) |
+| R14 | each block's power-down share measured, then cut at its source | `docs/design-notes.md` (Power-down: shares by a transient of split supplies; attempt 2, LNA header and bias drain switch); row `powerdown_current` | built; the row is met at ff_hot (6.16 uA in a `signoff sim` of the powerdown bench; the whole run's figure is in the README) |
 | R15 | NF estimate folds every tap and the switches | stretch row `noise_figure` | not built (later work with the model) |
 | R16 | trade LNA gain for tap linearity | stretch row `iip3` | not built (later work with the model) |
 | R17 | circuit faults in blocks that stay schematic | fault `taps_b_12_units` (taps bench, row `tap_ratio_ba`, rows `tap_ratio_ba`/`tap_ratio_ca` within 1% of design); fault `npath_core_gate_neighbour` (layout script, lvs, `signoff/npath_core.toml`) | built |
