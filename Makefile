@@ -80,10 +80,10 @@ blocks-corners: deps
 # here, not by CI's bench): for each seed of MM_SEEDS at MM_CORNER, in one folder on one
 # header and netlist, the block runs and the closed form (hrr3_db, hrr7_db) and the
 # analog level's two-tone transient (tran_hrr3_db); record docs/runs/mismatch-tran.md.
-# MM_SEEDS defaults to the worst sample of the CI run of 828f54d (tt sample 11, 35.2 dB);
+# MM_SEEDS defaults to the worst sample of the CI run of a513133 (tt sample 1, 35.9 dB);
 # the netlist is the cells.spice signoff writes for the mismatch bench (one sample of
 # that bench is run to make it). MM_JOBS samples at a time, one ngspice each.
-MM_SEEDS ?= 11
+MM_SEEDS ?= 1
 MM_CORNER ?= tt
 MM_JOBS ?= 2
 MM_CELLS := build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice

@@ -23,56 +23,55 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit 828f54d (2026-12-21; the commits after it change documents, the
-pending list's words, the late_clk5 bench's RF start and step limit and the order of
-the project's rows, not the circuits), its folder
-build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
+clone of commit a513133 (2026-12-21; the commits after it change documents and the
+default seed of `make mismatch-tran`, which CI does not run), its
+folder build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
-"extracted core" below. LO 300 MHz, IF 15 MHz, -30 dBm available from 50 ohm,
-default trims; "worst" is the worst of the five paths.
+"extracted core" below (signoff's own table calls every row "schematic", as the
+leaves other than the core have no layout). LO 300 MHz, IF 15 MHz, -30 dBm available
+from 50 ohm, default trims; "worst" is the worst of the five paths.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| phase error, worst path (deg) | max 5 | 0.12 | 0.27 | 0.32 | 0.04 | 0.08 | `mixer` |
-| conversion gain, worst path (dB) | min 10 | 14.26 | 12.86 | 13.14 | 14.36 | 14.49 | `mixer` |
-| HRR3, worst path (dB) | min 35 | 55.1 | 41.3 | 39.9 | 45.0 | 50.7 | `mixer` |
-| HRR7, worst path (dB) | min 35 | 48.9 | 48.8 | 45.2 | 48.8 | 48.6 | `mixer` |
-| supply power while mixing (mW) | max 24 at tt | 12.59 | 7.45 | 10.34 | 14.57 | 20.04 | `mixer` |
-| enable to 1 dB (ns) | max 300 | 168 | 215 | 190 | 166 | 166 | `enable` |
-| HRR3, worst of 16 mismatch samples, closed form on block runs (dB) | min 30 at tt | 35.2 (sample 11; median 40.1) | | | | | `mismatch` |
-| power-down current (uA) | max 10 at ff_hot | 2.37 | 1.93 | 2.37 | 3.08 | **12.59** (pending) | `powerdown` |
-| bias start-up to 5% (ns) | max 200 | 54 | 67 | 74 | 37 | 44 | `startup` |
-| start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.4e-08 | 4.9e-05 | 2.2e-06 | 7.1e-04 | `startup` |
-| reference against design (%) | +-10 | +2.0 | +1.3 | +1.1 | +3.2 | +2.4 | `startup` |
-| tap common-mode spread (mV) | max 5 | 0.05 | 0.05 | 0.38 | 0.38 | 0.11 | `taps` |
-| highest tap common mode (V) | max 0.3 at ss_hot | 0.250 | 0.160 | 0.262 | 0.225 | 0.350 | `taps` |
-| tap B/A against design (%) | +-1 | -0.16 | -0.11 | -0.12 | -0.22 | -0.18 | `taps` |
-| tap C/A against design (%) | +-1 | -0.38 | -0.44 | -0.36 | -0.44 | -0.31 | `taps` |
+| phase error, worst path (deg) | max 5 | 0.13 | 0.31 | 0.32 | 0.02 | 0.09 | `mixer` |
+| conversion gain, worst path (dB) | min 10 | 14.11 | 12.59 | 13.01 | 14.19 | 14.39 | `mixer` |
+| HRR3, worst path (dB) | min 35 | 55.4 | 39.9 | 40.0 | 44.7 | 50.4 | `mixer` |
+| HRR7, worst path (dB) | min 35 | 48.9 | 47.5 | 45.7 | 48.4 | 48.5 | `mixer` |
+| supply power while mixing (mW) | max 24 at tt | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 | `mixer` |
+| enable to 1 dB (ns) | max 300 | 168 | 214 | 187 | 166 | 166 | `enable` |
+| HRR3, worst of 16 mismatch samples, closed form on block runs (dB) | min 30 at tt | 35.9 (sample 1; median 40.1) | | | | | `mismatch` |
+| power-down current (uA) | max 10 at ff_hot | 2.18 | 1.68 | 1.90 | 3.03 | 6.16 | `powerdown` |
+| bias start-up to 5% (ns) | max 200 | 52 | 66 | 72 | 36 | 42 | `startup` |
+| start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.5e-08 | 5.1e-05 | 2.3e-06 | 7.2e-04 | `startup` |
+| reference against design (%) | +-10 | -0.46 | -2.69 | -1.27 | +0.35 | +0.72 | `startup` |
+| tap common-mode spread (mV) | max 5 | 0.05 | 0.05 | 0.37 | 0.37 | 0.11 | `taps` |
+| highest tap common mode (V) | max 0.3 at ss_hot | | | 0.256 | | | `taps` |
+| tap B/A against design (%) | +-1 | -0.15 | -0.09 | -0.11 | -0.20 | -0.17 | `taps` |
+| tap C/A against design (%) | +-1 | -0.37 | -0.43 | -0.36 | -0.43 | -0.31 | `taps` |
 | phases present (0.85 / 1.75 GHz) | min 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | `phasegen` |
 | smallest gap between phases (ps, 0.85 / 1.75 GHz) | min 0 | 27.5 / 26.4 | 22.9 / 22.5 | 36.4 / 40.2 | 20.8 / 20.4 | 24.0 / 23.3 | `phasegen` |
 | even minus odd width (ps, 0.85 / 1.75 GHz) | -10 to +10 | 2.1 / 1.8 | -7.6 / **52.6** | 2.1 / **62.7** | -9.96 / **-10.3** | **-14.3 / -14.3** | `phasegen` (pending) |
 | same-parity skew (ps, 0.85 / 1.75 GHz) | max 1 | 0.67 / 0.71 | 0.99 / **4.20** | **1.06 / 5.81** | 0.44 / 0.44 | 0.51 / 0.51 | `phasegen` (pending) |
 | clk5 paused 5 us low and 5 us high in RUN: phases out of order | max 0 at ff_hot | | | | | 0 | `pause` |
-| enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.0 / 0.09 | `late_clk5` |
-| LNA gain, 315 MHz (dB) | stretch: min 17 | 19.7 | 18.8 | 19.1 | 20.1 | 20.0 | `lna` |
-| NF estimate, DSB (dB) | stretch: max 12 | 8.3 | no value | 7.8 | 9.1 | 9.2 | `noise` |
+| enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.3 / 0.09 | `late_clk5` |
+| LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | `lna` |
+| NF estimate, DSB (dB) | stretch: max 12 | 8.3 | 7.8 | 7.8 | 9.1 | 9.2 | `noise` |
 | in-band IIP3 (dBm) | stretch: min -10 | -16.3 | not run | not run | not run | not run | `iip3` |
 
 The drawn core alone (`signoff/npath_core.toml`, same run): DRC no violation, LVS
-"110 devices and 28 ports match", 1778 fF of wiring; its row `hold_a` (a = T_slot /
-tau, 0.12 +- 25%) is 0.109 at tt and 0.079 at ss_cold, pending. The planted faults
+match, extraction capacitance only; its row `hold_a` (a = T_slot / tau, 0.12 +- 25%)
+is 0.109 at tt, 0.079 at ss_cold and 0.083 at ss_hot, pending (attempts 2 and 3 meet
+it on the schematic, not landed: `docs/runs/hold-attempts.md`). The planted faults
 of the run: the layout fault (one switch's gate on the neighbouring phase line) is
-caught by lvs; the tap-B fault by the taps bench's B/A row (see the run's faults
-check).
+caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults check).
 
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
-SIGNOFF OPEN: every failed item stands in `signoff/pending` (power-down at ff_hot,
-even/odd width and same-parity skew at the band's top edge, the logic rows, the
-model's agreement goal); CI exit 0 after 98.6 minutes (`docs/ci-time.md`). The
-late_clk5 figures are from that run's deck; the deck as committed now (RF from 300 ns
-before clk5, 1 ns step limit) gave 8.2 ns and 0.09 deg at ff_hot in a `signoff sim`
-beside it. Stretch rows missed: IIP3 -16.3 dBm, power-down at ff_hot (the every-corner
-row), falling-edge skew and the largest gap at the slow corners.
+SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
+same-parity skew at the band's top edge, the logic rows, the model's agreement
+goal); CI exit 0 after 82.4 minutes (`docs/ci-time.md`). Power-down at ff_hot is met
+since the LNA's supply header and the bias core's drain switch (6.16 uA; design
+notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.3 dBm, the falling-edge skew
+and the largest gap between phases at the slow corners.
 
 Closed form and cross-checks: the closed form on block runs without mismatch gives
 HRR3 43.7 dB at tt (`make blocks-corners`, schematic core before its extraction was
@@ -80,22 +79,25 @@ in use; 39.3-45.5 dB over the corners). The three
 planted-perturbation cross-checks at EMF 2 mV (linear regime) agree on HRR3 within
 0.44 dB and miss on HRR7 by ~3 dB (`docs/runs/perturb_2mv.md`); at 20 mV all miss
 (`docs/runs/perturb.md`), for the reason under "Open items". NF is an estimate from
-`.noise` (ngspice has no periodic noise analysis); at ss_cold its operating point did
-not converge with the extracted core (no value; open).
+`.noise` (ngspice has no periodic noise analysis). The per-sample transient of the
+mismatch bench (`make mismatch-tran`, cells before the LNA header) gave 37.62 dB at
+20 mV and 35.35 dB at 2 mV on the then-worst sample against the closed form's 35.13
+dB (`docs/runs/mismatch-tran.md`).
 
 ## Open items
 
 The full list, with each item's figures and attempts, is `signoff/pending`, which CI
 prints. In short:
-- `powerdown_current` at ff_hot (12.27 uA in the first run, attempt 1; the blocks'
-  leakage shares are measured, the LNA's the largest);
 - the phase generator at the band's top edge: `eo_width` and `same_parity_skew` miss
   at the slow corners at 1.75 GHz with the committed cell (attempts 2 and 3 of copies
   of the cell are recorded in `docs/runs/phasegen-attempts.md`, not landed);
 - `hold_a` of the drawn core at the slow corners (a = 0.079 at ss_cold against
-  0.12 +- 25%);
-- the per-sample transient and the model in the mismatch bench (stretch rows
-  `model_hrr3_worst`, `transistor_hrr3_worst`, the agreement goal, the seed test);
+  0.12 +- 25%): attempts 2 and 3 (larger switches) meet it on the schematic and are
+  recorded in `docs/runs/hold-attempts.md`, not landed (each needs the core redrawn
+  and costs the phase generator's even/odd width and some power-down current);
+- the mismatch bench's stretch rows: the per-sample transient runs by `make
+  mismatch-tran` for chosen seeds, not in CI (16 samples would take 4-5 CPU-hours),
+  and the model's figure waits for the model;
 - the real-number model, the sequencer's logic bench, reset test and stock flow, and
   the two faults that come with them (the model's and the logic's).
 
@@ -135,7 +137,9 @@ seq` (the sequencer netlist), `make test`, `make crosscheck` (closed form agains
 transistor transient at tt, `docs/runs/crosscheck.md`), `make perturb` (the three
 planted-perturbation cross-checks, `docs/runs/perturb.md`; `EMF=0.002
 PERTURB_RECORD=docs/runs/perturb_2mv.md` for the linear regime), `make
-blocks-corners` (every block run at the five corners).
+blocks-corners` (every block run at the five corners), `make mismatch-tran` (the
+mismatch bench's per-sample transient beside its closed form, for the seeds in
+`MM_SEEDS`, `docs/runs/mismatch-tran.md`).
 
 ## Layout of the project
 

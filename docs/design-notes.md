@@ -40,7 +40,8 @@ form), the schematic or an extracted layout.
   whole run: it now ends 200 ns after clk5 starts, not 285 ns (24.3 against 30.0
   CPU-min at ff_hot; settle 8.26 ns, phase error 0.088 deg, `signoff sim` at
   ff_hot with the LNA header of "Power-down (R3)", extracted core); it measures a
-  settle of up to ~180 ns, where the design's is 8 ns.
+  settle of up to ~180 ns, where the design's is 8 ns. With these, the whole CI run
+  of a513133 took 82.4 minutes wall (docs/ci-time.md).
 
 - **Co-simulating the sequencer gained nothing (R13).** The sequencer's gate netlist
   (`build/seq/seq_netlist.v` on the kit's cell Verilog, Icarus with -gno-specify)
@@ -407,7 +408,7 @@ form), the schematic or an extracted layout.
   LNA leaks 2.5 uA (it has no enable of its own), bias 1.1 uA, taps 0.24 uA (runs
   outside the project, not kept); the remaining ~5 uA is in the switch drivers
   (~800 um of driver width), the sixty switches and phasegen's gated clock input.
-  Not fixed yet (pending `powerdown_current`, attempt 1).
+  Fixed in attempt 2 (below).
 - **The shares, measured.** A transient of the powerdown bench with each leaf on its
   own supply source did not finish in 73 CPU-minutes at ff_hot (stopped); an .op of
   the five analog leaves on their own supplies (bias_en low, ring_load high, clk_en

@@ -21,12 +21,12 @@ item stands in `signoff/pending` with its reason.
 | R10 | the front end as a measured six-port (open line voltages per tone, 6x6 admittance at every sideband), solved exactly | `benches/blk_taps.sp` (sidebands up to 80), `kabir.closedform.baseband_cm` (conversion matrix); tests of the RC-line and coupled-line limits, the a -> 0 limit, injected gain and phase error, a factor 2, swapped lines and garbled input (`tests/test_closedform.py`); three planted perturbations (`make perturb`, records `docs/runs/perturb.md` at EMF 20 mV and `docs/runs/perturb_2mv.md` at 2 mV) | built; at 20 mV all three cross-checks miss the 1 dB bar (listed misses: the taps compress unequally at -30 dBm and the closed form is linear; each perturbation's own residue agrees within 1.7 dB on HRR3) |
 | R11 | one matched clock split for both rings | `cells/phasegen.spice` (transmission gate and inverter into equal tapers); row `eo_width` (signed, -10..+10 ps) at 0.85 and 1.75 GHz, every corner | built: +1.7 ps at tt (first cut +72.7); unmet at the slow corners at 1.75 GHz and at ff_hot (pending `eo_width`, attempt 1); the 49/51% duty run is in the design notes |
 | R12 | find the ss_cold HRR3 mechanism before changing sizes; aim >= 41 dB at every corner | design notes (phasegen, "Stage 0 early"): ring A stage 0's slow NAND4 cut phase 1 short by ~12 ps at ss_cold; fix NAND4 4/4 um; rows `hrr3`, `hrr7` at every corner | mechanism found and fixed; the README's mixer figures say what the corners give |
-| R13 | co-simulate the sequencer's gate netlist in the long benches; keep its transistors where their analog behaviour is the figure | d_cosim built and timed: no gain in this ngspice (XSPICE instances add ~60% time points; design notes, "Co-simulating the sequencer gained nothing"); CI time table `docs/ci-time.md` | the benches keep the sequencer's transistors; the whole run's time is in `docs/ci-time.md` |
+| R13 | co-simulate the sequencer's gate netlist in the long benches; keep its transistors where their analog behaviour is the figure | d_cosim built and timed: no gain in this ngspice (XSPICE instances add ~60% time points; design notes, "Co-simulating the sequencer gained nothing"); CI time table `docs/ci-time.md` | the benches keep the sequencer's transistors; the whole run took 82.4 minutes wall (`docs/ci-time.md`) |
 | R14 | each block's power-down share measured, then cut at its source | `docs/design-notes.md` (Power-down: shares by a transient of split supplies; attempt 2, LNA header and bias drain switch); row `powerdown_current` | built; the row is met at ff_hot (6.16 uA in a `signoff sim` of the powerdown bench; the whole run's figure is in the README) |
 | R15 | NF estimate folds every tap and the switches | stretch row `noise_figure` | not built (later work with the model) |
 | R16 | trade LNA gain for tap linearity | stretch row `iip3` | not built (later work with the model) |
 | R17 | circuit faults in blocks that stay schematic | fault `taps_b_12_units` (taps bench, row `tap_ratio_ba`, rows `tap_ratio_ba`/`tap_ratio_ca` within 1% of design); fault `npath_core_gate_neighbour` (layout script, lvs, `signoff/npath_core.toml`) | built |
-| R18 | CI budget from measured whole benches; fingers merged if the extraction splits them | `tools/merge_fingers.py` (478 finger instances -> 101, `m` copies, exact; tests `tests/test_merge_fingers.py`), `extracted` key; `docs/ci-time.md` from a whole run, with the extracted core | built |
+| R18 | CI budget from measured whole benches; fingers merged if the extraction splits them | `tools/merge_fingers.py` (478 finger instances -> 101, `m` copies, exact; tests `tests/test_merge_fingers.py`), `extracted` key; `docs/ci-time.md` from a whole run, with the extracted core | built; the whole run of a513133 took 82.4 minutes wall on this machine, within the 90-minute budget (`docs/ci-time.md`) |
 | R19 | late-clk5 enable as its own bench, settle from the first clk5 edge, rows at ff_hot | `benches/late_clk5.sp`, `kabir.post late_clk5` (tests in `tests/test_post.py`); rows `late_clk5_settle` (<= 300 ns), `late_clk5_function` (<= 5 deg) | built |
 | R20 | even/odd width as a signed figure with both bounds; a duty run before the datasheet states a tolerance | row `eo_width` (min -10, max 10); the 49/51% runs at tt, 1.75 GHz (design notes, phasegen, "clk5 duty") | built |
 | R21 | block runs as plain decks that converge at every corner | `benches/blk_*.sp` with a defined start and a checked operating point; `make blocks-corners` (every block run at the five corners) | built |
