@@ -227,27 +227,30 @@ def _environment(workdir: str) -> dict:
     return env
 
 
-def wrapper_text(bench: Bench, name: str, params: dict) -> str:
-    """The run deck: header, cells, the bench deck benches/`name`.sp, parameter overrides."""
+def wrapper_text(bench: Bench, name: str, params: dict, control=()) -> str:
+    """The run deck: header, cells, the bench deck benches/`name`.sp, parameter overrides,
+    and `control` lines in a .control block of their own after the deck's."""
     deck = os.path.join(bench.benches, f"{name}.sp")
     if not os.path.isfile(deck):
         raise BlockError(f"{deck}: no such bench deck")
     inc = [f'.include "{os.path.abspath(p)}"' for p in list(bench.header) + list(bench.netlist)]
     inc.append(f'.include "{os.path.abspath(deck)}"')
     over = [f".param {k}={v:.12g}" if isinstance(v, float) else f".param {k}={v}" for k, v in params.items()]
+    extra = [".control", *control, ".endc"] if control else []
     return "\n".join([f"* {name}: run by kabir.blocks (corner header, cells, bench deck, parameters)"] + inc + over
-                     + [".end"]) + "\n"
+                     + extra + [".end"]) + "\n"
 
 
-def run_deck(bench: Bench, name: str, params: dict | None = None) -> str:
-    """Run benches/`name`.sp through its wrapper in the work folder; return the log text.
+def run_deck(bench: Bench, name: str, params: dict | None = None, control=()) -> str:
+    """Run benches/`name`.sp through its wrapper (with `control` lines, see wrapper_text)
+    in the work folder; return the log text.
     Raises BlockError on a non-zero exit or an error line in the log. Wall and CPU time
     go to bench.runtimes and bench.cputimes."""
     os.makedirs(bench.workdir, exist_ok=True)
     run = os.path.join(bench.workdir, f"{name}.sp")
     log = os.path.join(bench.workdir, f"{name}.log")
     with open(run, "w") as f:
-        f.write(wrapper_text(bench, name, params or {}))
+        f.write(wrapper_text(bench, name, params or {}, control))
     for old in glob.glob(os.path.join(bench.workdir, f"{name}*.raw")):
         os.remove(old)
     t0 = time.monotonic()

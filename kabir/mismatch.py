@@ -53,7 +53,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -61,8 +60,8 @@ import numpy as np
 
 from . import measure as m
 from . import post
-from .blocks import (ROOT, LIMITS, PHASES, Bench, BlockError, _ERROR, _environment, _read, check_op,
-                     logged_times, measure_network, read_corners, run_deck, wrapper_text)
+from .blocks import (ROOT, LIMITS, PHASES, Bench, BlockError, _read, check_op, logged_times,
+                     measure_network, read_corners, run_deck)
 from .closedform import baseband
 
 ANALOG = os.path.join(ROOT, "cells", "kabir_fold_analog.spice")
@@ -121,31 +120,13 @@ def sample_header_text(corner: str, seed: int, limits: str = LIMITS) -> str:
 
 
 def tran_figures(vecs: dict, f_lo: float, f_if: float, emf: float = TRAN_EMF) -> list[tuple[str, float]]:
-    """Figures of the two-tone transient (blk_tran run with TRAN_PARAMS): for each tone
-    n of TRAN_TONES, one coherent IF period from 100 ns after the later of the phases'
-    start and the tone marker's step to n, bin 1 of each path (as kabir.post mixer).
+    """Figures of the two-tone transient (blk_tran run with TRAN_PARAMS): the windows of
+    kabir.post.tone_windows (as the mixer bench's) for the tones of TRAN_TONES.
     Raises post.PostError if a vector is missing, the phases do not run at f_lo, or a
     window leaves the data or holds another tone."""
     if not (f_lo > 0 and 0 < f_if < f_lo / 2):
         raise post.PostError(f"need f_lo > 0 and 0 < f_if < f_lo/2, got {f_lo:g}, {f_if:g}")
-    t = post.vector(vecs, "time")
-    tone = post.vector(vecs, "tone")
-    vk = post.paths(vecs)
-    t_ph = post.phase_start(vecs, f_lo)
-    period = 1.0 / f_if
-    X = {}
-    for n in TRAN_TONES:
-        t0 = max(post.tone_start(t, tone, n), t_ph) + post.SETTLE
-        if t0 + period > t[-1] * (1 + 1e-9):
-            raise post.PostError(f"tone {n}: window [{t0 * 1e9:.1f}, {(t0 + period) * 1e9:.1f}] ns "
-                                 f"runs past the end of the data at {t[-1] * 1e9:.1f} ns")
-        inside = (t >= t0) & (t <= t0 + period)
-        if np.any(np.abs(tone[inside] - n) > 0.5):
-            raise post.PostError(f"tone marker leaves {n} inside its window [{t0:.4g}, {t0 + period:.4g}] s")
-        try:
-            X[n] = np.array([m.tone_bin(t, v, t0, period, 1) for v in vk])
-        except ValueError as e:
-            raise post.PostError(str(e)) from None
+    X, _ = post.tone_windows(vecs, f_lo, f_if, TRAN_TONES)
     h3, k3 = m.hrr_db(X[1], X[3])
     cg, kc = m.cg_db(X[1], emf)
     pe, kp = m.phase_err_deg(X[1])
@@ -178,27 +159,11 @@ def device_quantity(bench: Bench, deck: str, quantity: str, params: dict | None 
         raise BlockError(f"{quantity!r} is not a device quantity of the form @device[param]")
     p = dict(params or {})
     p["oponly"] = 1
-    text = wrapper_text(bench, deck, p)
-    assert text.endswith(".end\n")
-    text = text[: -len(".end\n")] + f".control\nprint {q}\n.endc\n.end\n"
-    name = f"{deck}_quantity"
-    os.makedirs(bench.workdir, exist_ok=True)
-    for old in (f"{deck}.raw", f"{deck}_op.raw"):
-        if os.path.exists(os.path.join(bench.workdir, old)):
-            os.remove(os.path.join(bench.workdir, old))
-    with open(os.path.join(bench.workdir, f"{name}.sp"), "w") as f:
-        f.write(text)
-    res = subprocess.run([bench.ngspice, "-b", f"{name}.sp"], cwd=bench.workdir, env=_environment(bench.workdir),
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = os.path.join(bench.workdir, f"{name}.log")
-    with open(log, "w") as f:
-        f.write(res.stdout)
-    bad = [ln.strip() for ln in res.stdout.splitlines() if _ERROR.search(ln)]
-    if res.returncode != 0 or bad:
-        raise BlockError(f"{deck} op: {'; '.join(bad[:3]) if bad else f'exit code {res.returncode}'} (see {log})")
+    out = run_deck(bench, deck, p, control=[f"print {q}"])
     if os.path.exists(os.path.join(bench.workdir, f"{deck}.raw")):
         raise BlockError(f"{deck}: wrote {deck}.raw with oponly=1 (the deck ran past its operating point)")
-    found = re.findall(r"^\s*" + re.escape(q) + r"\s*=\s*(\S+)\s*$", res.stdout, re.M | re.I)
+    log = os.path.join(bench.workdir, f"{deck}.log")
+    found = re.findall(r"^\s*" + re.escape(q) + r"\s*=\s*(\S+)\s*$", out, re.M | re.I)
     if len(found) != 1:
         raise BlockError(f"{deck} op: {q} printed {len(found)} times, not once (see {log})")
     try:

@@ -96,8 +96,11 @@ def _bins(t, vk, t0, period, mbin=1):
         raise PostError(str(e)) from None
 
 
-def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, float]]:
-    """phase_err_deg, cg_db, hrr3_db, hrr7_db, pdc_mw (and the worst paths)."""
+def tone_windows(vecs: dict, lo: float, f_if: float, tones=TONES) -> tuple[dict, dict]:
+    """({n: bin-1 phasors of the five paths}, {n: window start}) for each tone n: one
+    coherent IF period from SETTLE after the later of the phases' start and the tone
+    marker's step to n. Raises PostError if a vector is missing, the phases do not run
+    at lo, or a window leaves the data or holds another tone."""
     t = vector(vecs, "time")
     tone = vector(vecs, "tone")
     vk = paths(vecs)
@@ -105,13 +108,21 @@ def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, flo
     period = 1.0 / f_if
     X = {}
     starts = {}
-    for n in TONES:
+    for n in tones:
         t0 = max(tone_start(t, tone, n), t_ph) + SETTLE
         inside = (t >= t0) & (t <= t0 + period)
         if np.any(np.abs(tone[inside] - n) > 0.5):
             raise PostError(f"tone marker leaves {n} inside its window [{t0:.4g}, {t0 + period:.4g}] s")
         X[n] = _bins(t, vk, t0, period)
         starts[n] = t0
+    return X, starts
+
+
+def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, float]]:
+    """phase_err_deg, cg_db, hrr3_db, hrr7_db, pdc_mw (and the worst paths)."""
+    X, starts = tone_windows(vecs, lo, f_if)
+    t = vector(vecs, "time")
+    period = 1.0 / f_if
     perr, k_perr = m.phase_err_deg(X[1])
     cg, k_cg = m.cg_db(X[1], emf)
     h3, k_h3 = m.hrr_db(X[1], X[3])

@@ -98,7 +98,7 @@ def test_tran_figures_swapped_pins():
 
 def test_tran_figures_window_past_end_fails():
     vec, _ = _two_tone(t_end=330e-9)
-    with pytest.raises(post.PostError, match="past the end"):
+    with pytest.raises(post.PostError, match="leaves the data"):
         mismatch.tran_figures(vec, LO, IF, 0.02)
 
 
