@@ -23,8 +23,10 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit a513133 (2026-12-21; the commits after it change documents and the
-default seed of `make mismatch-tran`, which CI does not run), its
+clone of commit a513133 (2026-12-21; the commits after it change documents, the
+default seed of `make mismatch-tran`, which CI does not run, the pending list's words,
+and the code of the mixer post's window search, shared with the per-sample transient,
+with the tests passing), its
 folder build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the
