@@ -4,6 +4,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 # One thread a process: signoff runs eight benches at once on the eight cores, and the
@@ -12,7 +13,7 @@ export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/kabir_fold.toml
 
-.PHONY: all setup deps seq layout tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran clean
+.PHONY: all setup deps seq layout model tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran model-band model-mismatch flow logic iip3 clean
 all: seq
 
 # Python packages the project imports (pinned in requirements.txt).
@@ -27,6 +28,11 @@ build/seq/seq.spice: rtl/seq.sv synth/seq.tcl tools/netlist_spice.py
 	yosys -q -c synth/seq.tcl
 	$(PYTHON) tools/netlist_spice.py build/seq/seq.json $@
 
+# The sequencer through the kit's stock OpenROAD flow (flow/README.md): its simulated
+# gate netlist placed, routed and timed at the slow and fast corners (build/flow/main).
+flow: seq
+	$(PYTHON) flow/run.py
+
 # The drawn core: layout/npath_core.py writes the GDS from the kit's PCells; signoff
 # extracts it (Magic, capacitance only; extracted="" gives Magic's own netlist) and
 # tools/merge_fingers.py merges each device's fingers into the netlist signoff simulates.
@@ -37,7 +43,30 @@ build/extracted/npath_core_merged.spice: build/layout/npath_core.gds cells/npath
 	signoff extract signoff/npath_core.toml npath_core -D extracted=
 	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice $@
 
-setup: deps seq layout
+# The real-number model (model/*.sv with rtl/seq.sv and the kit's cell Verilog for its
+# clock gate), built by Verilator into its mixer bench (model/kabir_fold_model_tb.sv);
+# kabir.model writes its parameter files from block runs and runs it.
+KIT_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+MODEL_SV := model/kabir_fold_model.sv model/pg_model.sv model/npath_model.sv rtl/seq.sv
+VERILATOR_FLAGS := --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style -Wno-SPECIFYIGN -Wno-ZERODLY
+model: build/model/obj/Vkabir_fold_model_tb
+build/model/obj/Vkabir_fold_model_tb: model/kabir_fold_model_tb.sv $(MODEL_SV)
+	@mkdir -p build/model
+	verilator $(VERILATOR_FLAGS) --top-module kabir_fold_model_tb -Mdir build/model/obj $^ \
+	  $(KIT_V)/sg13g2_stdcell.v $(KIT_V)/sg13g2_udp.v > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
+
+# The sequencer's logic bench (kabir.logic): the self-checking bench of seq and the phase
+# logic inside the model (model/logic_tb.sv), built by Verilator with the model's flags.
+# (kabir.logic compiles the reset test itself, with Icarus, on the netlist it is given.)
+logic: build/logic/obj/Vlogic_tb
+build/logic/obj/Vlogic_tb: model/logic_tb.sv $(MODEL_SV)
+	@mkdir -p build/logic
+	verilator $(VERILATOR_FLAGS) --top-module logic_tb -Mdir build/logic/obj $^ \
+	  $(KIT_V)/sg13g2_stdcell.v $(KIT_V)/sg13g2_udp.v > build/logic/verilator.log 2>&1 \
+	  || { tail -20 build/logic/verilator.log; exit 1; }
+
+setup: deps seq layout model logic
 
 # gm/ID, switch and delay tables from ngspice sweeps (docs/tables-*.md).
 tables: deps
@@ -78,20 +107,41 @@ blocks-corners: deps
 
 # The mismatch bench's per-sample transient [R4, R10] (~14-19 CPU-min a sample, so run
 # here, not by CI's bench): for each seed of MM_SEEDS at MM_CORNER, in one folder on one
-# header and netlist, the block runs and the closed form (hrr3_db, hrr7_db) and the
-# analog level's two-tone transient (tran_hrr3_db); record docs/runs/mismatch-tran.md.
-# MM_SEEDS defaults to the worst sample of the CI run of a513133 (tt sample 1, 35.9 dB);
-# the netlist is the cells.spice signoff writes for the mismatch bench (one sample of
-# that bench is run to make it). MM_JOBS samples at a time, one ngspice each.
+# header and netlist, the block runs, the closed form and the model (hrr3_db, hrr7_db,
+# model_hrr3_db) and the analog level's two-tone transient (tran_hrr3_db); record
+# docs/runs/mismatch-tran.md. MM_SEEDS defaults to the worst sample of the CI run of
+# a513133 (tt sample 1, 35.9 dB); the netlist is the cells.spice signoff writes for the
+# mismatch bench (two samples of that bench are run to make it: signoff sim takes no
+# single sample). MM_JOBS samples at a time, one ngspice each.
 MM_SEEDS ?= 1
 MM_CORNER ?= tt
 MM_JOBS ?= 2
 MM_CELLS := build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice
-mismatch-tran: deps $(MM_CELLS)
+mismatch-tran: deps model $(MM_CELLS)
 	$(PYTHON) -m kabir.mismatch --tran --corner $(MM_CORNER) --seeds $(MM_SEEDS) --cells $(MM_CELLS) \
 	  --workdir build/mismatch-tran --jobs $(MM_JOBS) --record docs/runs/mismatch-tran.md
 $(MM_CELLS): build/extracted/npath_core_merged.spice cells/bias.spice cells/lna.spice cells/taps.spice cells/phasegen.spice
-	signoff sim $(CONFIG) mismatch --corner tt --samples 1 -j 1 --out build/mismatch-tran/signoff
+	signoff sim $(CONFIG) mismatch --corner tt --samples 2 -j 2 --out build/mismatch-tran/signoff
+
+# The model over the band (LO 170-350 MHz at every corner) and over mismatch samples
+# (tt, LO 300 MHz): each point from its own block runs (~3.5 CPU-min), then the model;
+# every point is recorded, failures too (docs/runs/model-band.md and .csv,
+# docs/runs/model-mismatch.md and .csv). SWEEP_JOBS points at a time, one ngspice each.
+SWEEP_JOBS ?= 4
+MODEL_SEEDS ?= 1-24
+model-band: setup
+	$(PYTHON) -m kabir.model --band --corners all --jobs $(SWEEP_JOBS) --workdir build/model-band \
+	  --record docs/runs/model-band.md
+model-mismatch: setup
+	$(PYTHON) -m kabir.model --mismatch --corners tt --los 300e6 --seeds $(MODEL_SEEDS) --jobs $(SWEEP_JOBS) \
+	  --workdir build/model-mismatch --record docs/runs/model-mismatch.md
+
+# In-band IIP3 at tt (the stretch row iip3; its bench is not in CI's configuration for
+# the run's time budget): the configuration plus the iip3 bench, one run (~31 CPU-min).
+iip3: setup
+	@mkdir -p build/dev
+	printf 'include = "signoff/kabir_fold.toml"\n[[bench]]\nname = "iip3"\ndeck = "benches/iip3.sp"\npost = "python3 -m kabir.post iip3"\nminutes = 120\n' > build/dev/iip3.toml
+	signoff sim build/dev/iip3.toml iip3 --corner tt --out build/signoff/iip3
 
 clean:
 	rm -rf build

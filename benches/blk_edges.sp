@@ -12,7 +12,8 @@
 * `periods` + 1.5 LO periods later: one LO period to settle (the first period's edges
 * differ from the next by up to 0.08 ps, later ones by 0.003 ps where the steps land
 * alike), `periods` measured, half a period for the last falls.
-* Controls through 50 ohm with 200 ps edges; clk5 from 50 ohm with 40 ps edges.
+* Controls through 50 ohm with 200 ps edges; clk5 from 50 ohm with 40 ps edges (saved:
+* the real-number model takes g0's delay from clk5's falling edge, kabir.model).
 * Solver: gear, reltol 1e-4, KLU, 10 ps step cap (the steps are set by the truncation
 * error, median 5.5 ps). Edge times to ~0.1 ps: at tt, four samples, one measured
 * period (16.7 ns) against two (21.7 ns, sparse solver) moves the edges by <= 0.1 ps
@@ -85,9 +86,9 @@ Rb4n bb4n pin_cm 1g
 op
 write blk_edges_op.raw v(vdd) v(clk5) v(ring_load) v(clk_en) v(xana.ph0) v(xana.ph1) v(xana.ph2) v(xana.ph3) v(xana.ph4) v(xana.ph5) v(xana.ph6) v(xana.ph7) v(xana.ph8) v(xana.ph9) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
 if oponly = 0
-save v(vdd) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
+save v(vdd) v(clk5) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
 tran $&tstep $&tstop 0 $&tstep
-write blk_edges.raw v(vdd) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
+write blk_edges.raw v(vdd) v(clk5) v(xana.xcore.g0) v(xana.xcore.g1) v(xana.xcore.g2) v(xana.xcore.g3) v(xana.xcore.g4) v(xana.xcore.g5) v(xana.xcore.g6) v(xana.xcore.g7) v(xana.xcore.g8) v(xana.xcore.g9)
 end
 .endc
 .end

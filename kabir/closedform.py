@@ -633,32 +633,24 @@ def _cm_sidebands(net: Network, M) -> int:
     return net.frontend.M if net.frontend is not None else CM_SIDEBANDS
 
 
-def _conversion_matrix(net: Network, n: int, M: int | None = None) -> np.ndarray:
-    """The conversion matrix: node voltages at every sideband f_if + m f_lo,
-    |m| <= M, of the ten hold nodes and the six tap lines; each switch a conductance
-    waveform (1/R_on while its phase is on, between the Network's edges) whose Fourier
-    series couples sideband m' to m; the front end a six-port (net.frontend, or the
-    Network's RC lines when None) whose Norton current drives sideband n.
+def conversion_system(net: Network, M: int):
+    """(A, P, fe): the conversion matrix A of the network with its front end fe (the
+    Network's measured six-port with its load factors, or its RC lines when it has
+    none) over the sidebands |m| <= M (NNODE nodes per sideband, sideband-major), and
+    each phase's on-window Fourier coefficients P[s][k + 2M], k = -2M..2M.
 
-    KCL per sideband m:  (Y_fe(f_m) + j w_m C) V_m + sum_m' G(m - m') V_m' = J delta(m, n),
+    KCL per sideband m:  (Y_fe(f_m) + j w_m C) V_m + sum_m' G(m - m') V_m' = J_m,
     with G(k) the switches' conductance Fourier coefficients stamped between line and hold
-    node. The IF output of path k is V_bbkp - V_bbkn at m = 0. Truncation: the sidebands
-    beyond M carry only what the line capacitance lets through (CM_SIDEBANDS)."""
-    if int(n) != n or n < 1:
-        raise ValueError(f"harmonic index must be a positive integer, got {n!r}")
-    n = int(n)
+    node (kabir.noise solves A with other right-hand sides)."""
     if net.frontend is not None:
         fe = _loaded_frontend(net)
         if abs(net.frontend.f_lo - net.f_lo) > 1e-6 * net.f_lo or abs(net.frontend.f_if - net.f_if) > 1e-6 * net.f_if:
             raise ValueError("front end measured at another LO or IF than the Network's")
     else:
-        fe = FrontEnd.from_rc(net, M or CM_SIDEBANDS, tones=[n])
-    M = fe.M if M is None else int(M)
+        fe = FrontEnd.from_rc(net, M, tones=[1])
     if M > fe.M:
         raise ValueError(f"front end holds sidebands up to {fe.M}, asked for {M}")
-    if n > M:
-        raise ValueError(f"tone {n} lies outside the sidebands |m| <= {M}")
-    C, _, _ = _matrices(net, n)  # hold and line capacitances (the line part is replaced below)
+    C, _, _ = _matrices(net, 1)  # hold and line capacitances (the line part is replaced below)
     Ch = C.copy()
     Ch[2 * NPATH:, :] = 0
     Ch[:, 2 * NPATH:] = 0
@@ -683,7 +675,32 @@ def _conversion_matrix(net: Network, n: int, M: int | None = None) -> np.ndarray
         A[j::NN, j::NN] += Gm
         A[i::NN, j::NN] -= Gm
         A[j::NN, i::NN] -= Gm
-    rhs = np.zeros(NN * S, dtype=complex)
+    return A, P, fe
+
+
+def _conversion_matrix(net: Network, n: int, M: int | None = None) -> np.ndarray:
+    """The conversion matrix (`conversion_system`): node voltages at every sideband
+    f_if + m f_lo, |m| <= M, of the ten hold nodes and the six tap lines; each switch a
+    conductance waveform (1/R_on while its phase is on, between the Network's edges)
+    whose Fourier series couples sideband m' to m; the front end a six-port (net.frontend,
+    or the Network's RC lines when None) whose Norton current drives sideband n. The IF
+    output of path k is V_bbkp - V_bbkn at m = 0. Truncation: the sidebands beyond M
+    carry only what the line capacitance leaves (CM_SIDEBANDS)."""
+    if int(n) != n or n < 1:
+        raise ValueError(f"harmonic index must be a positive integer, got {n!r}")
+    n = int(n)
+    if net.frontend is not None:
+        M = net.frontend.M if M is None else int(M)
+        A, _, fe = conversion_system(net, M)
+    else:
+        M = CM_SIDEBANDS if M is None else int(M)
+        A, _, _ = conversion_system(net, M)
+        fe = FrontEnd.from_rc(net, M, tones=[n])
+    if n > M:
+        raise ValueError(f"tone {n} lies outside the sidebands |m| <= {M}")
+    NN = NNODE
+    L0 = 2 * NPATH
+    rhs = np.zeros(A.shape[0], dtype=complex)
     mi = n + M
     rhs[mi * NN + L0: mi * NN + NN] = fe.norton(n)
     x = np.linalg.solve(A, rhs)

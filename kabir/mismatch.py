@@ -17,6 +17,9 @@ prints, worst path:
     hrr7_db        the same at 7LO+IF
     cg_db          20 log10 |c_k(LO+IF)| (EMF to differential baseband)
     phase_err_deg  worst |arg(c_k / c_0) - 72k deg|
+    model_hrr3_db  the real-number model's HRR3 on the same block runs (kabir.model:
+                   its parameter file from them, its mixer bench with LO+IF and 3LO+IF)
+    model_cg_db    the model's conversion gain
 
 The closed form is linear: it is the mixer's small-signal response (design notes,
 "The closed form is linear"). Exits 1, printing no figure, when a variable is
@@ -81,6 +84,19 @@ def sample_figures(c1, c3, c7) -> list[tuple[str, float]]:
     pe, kp = m.phase_err_deg(c1)
     return [("hrr3_db", h3), ("hrr7_db", h7), ("cg_db", cg), ("phase_err_deg", pe),
             ("worst_path_hrr3", k3), ("worst_path_hrr7", k7), ("worst_path_cg", kc), ("worst_path_phase", kp)]
+
+
+def model_figures(bench: Bench, net, det) -> list[tuple[str, float]]:
+    """The real-number model on this sample's block runs (kabir.model: parameter file in
+    the run folder, the model's mixer bench with the tones LO+IF and 3LO+IF; the enable
+    path is not measured here, so the front end starts at once, which no figure of this
+    bench sees): model_hrr3_db, its worst path, and model_cg_db."""
+    from . import model
+
+    figs, _ = model.model_sample(bench, net, det, (0.0, 0.0), tones=(1, 3),
+                                 source=f"mismatch sample in {bench.workdir}")
+    return [("model_hrr3_db", figs["hrr3_db"]), ("model_cg_db", figs["cg_db"]),
+            ("model_worst_path_hrr3", figs["worst_path_hrr3"])]
 
 
 def sample_header(corner: str, seed: int, path: str, limits: str = LIMITS) -> str:
@@ -189,8 +205,9 @@ def bench_main(args) -> int:
             if not os.path.isfile(f):
                 raise BlockError(f"{f}: no such file")
         bench = Bench([header], [netlist, ANALOG], workdir, args.lo, args.f_if)
-        net, _ = measure_network(bench)
+        net, det = measure_network(bench)
         figures = sample_figures(*(baseband(net, n) for n in (1, 3, 7)))
+        figures += model_figures(bench, net, det)
     except (BlockError, ValueError, OSError) as e:
         print(f"kabir.mismatch: error: {e}", file=sys.stderr)
         return 1
@@ -228,8 +245,9 @@ def tran_sample(corner: str, seed: int, cells: str, workdir: str, f_lo: float, f
     else:
         header = sample_header(corner, seed, path)
     bench = Bench([header], [cells, ANALOG], workdir, f_lo, f_if)
-    net, _ = measure_network(bench, rerun=not reuse)
+    net, det = measure_network(bench, rerun=not reuse)
     out = dict(sample_figures(*(baseband(net, n) for n in (1, 3, 7))))
+    out.update(dict(model_figures(bench, net, det)))
     if reuse:
         check_op(_read(bench, "blk_tran_op.raw"), PHASES, "transient op")
         try:
@@ -244,6 +262,7 @@ def tran_sample(corner: str, seed: int, cells: str, workdir: str, f_lo: float, f
     else:
         out.update(dict(run_tran2(bench, emf)))
     out["tran_minus_cf_hrr3_db"] = out["tran_hrr3_db"] - out["hrr3_db"]
+    out["tran_minus_model_hrr3_db"] = out["tran_hrr3_db"] - out["model_hrr3_db"]
     for name, value in out.items():
         if not np.isfinite(value):
             raise BlockError(f"seed {seed}: {name} is not finite ({value})")
@@ -269,28 +288,29 @@ def record_text(corner: str, cells: str, workdir: str, results: dict, errors: di
         f"- Header: per seed, as signoff writes a sample's header (the kit's `_mismatch` sections, "
         f"`.option seed=S`), corner {corner}; `{rel(workdir)}/{corner}_seed<S>/header.spice`.",
         "- In that one folder per seed, on that one header and netlist: the block runs (blk_taps, "
-        "blk_switches, blk_hold, blk_edges) and the closed form, which give hrr3_db and hrr7_db as "
-        "the `mismatch` bench prints them; then blk_tran with two tones back to back (LO+IF from the "
+        "blk_switches, blk_hold, blk_edges), the closed form and the real-number model on them, which "
+        "give hrr3_db, hrr7_db and model_hrr3_db as the `mismatch` bench prints them; then blk_tran with two tones back to back (LO+IF from the "
         "start, 3LO+IF from 180 ns, 350 ns, from its checked operating point), LO 300 MHz, IF 15 MHz, "
         f"EMF {emf * 1e3:g} mV peak, which gives tran_hrr3_db (one IF period 100 ns after the "
         "phases start or the tone steps, bin 1, worst path).",
         "",
         "## Results",
         "",
-        "| seed | hrr3_db (closed form) | hrr7_db (closed form) | tran_hrr3_db | tran - closed form (dB) "
-        "| worst path (cf, tran) | tran_cg_db | CPU-min (blocks, tran) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| seed | hrr3_db (closed form) | hrr7_db (closed form) | model_hrr3_db | tran_hrr3_db | tran - closed form (dB) "
+        "| tran - model (dB) | worst path (cf, model, tran) | tran_cg_db | CPU-min (blocks, tran) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for seed, r in results.items():
         cpu = r["cpu_s"]
         blk = sum(v for k, v in cpu.items() if k != "blk_tran") / 60
         lines.append(
-            f"| {seed} | {r['hrr3_db']:.2f} | {r['hrr7_db']:.2f} | {r['tran_hrr3_db']:.2f} | "
-            f"{r['tran_minus_cf_hrr3_db']:+.2f} | {r['worst_path_hrr3']}, {r['tran_worst_path_hrr3']} | "
+            f"| {seed} | {r['hrr3_db']:.2f} | {r['hrr7_db']:.2f} | {r['model_hrr3_db']:.2f} | {r['tran_hrr3_db']:.2f} | "
+            f"{r['tran_minus_cf_hrr3_db']:+.2f} | {r['tran_minus_model_hrr3_db']:+.2f} | "
+            f"{r['worst_path_hrr3']}, {r['model_worst_path_hrr3']}, {r['tran_worst_path_hrr3']} | "
             f"{r['tran_cg_db']:.2f} | {blk:.1f}, {cpu.get('blk_tran', float('nan')) / 60:.1f} |"
         )
     for seed, e in errors.items():
-        lines.append(f"| {seed} | failed: {e} | | | | | | |")
+        lines.append(f"| {seed} | failed: {e} | | | | | | | | |")
     return "\n".join(lines) + "\n"
 
 
@@ -326,7 +346,8 @@ def tran_main(args) -> int:
                 print(f"kabir.mismatch: error: seed {seed}: {err}", file=sys.stderr)
                 continue
             results[seed] = r
-            for name in ("hrr3_db", "hrr7_db", "tran_hrr3_db", "tran_minus_cf_hrr3_db", "tran_cg_db",
+            for name in ("hrr3_db", "hrr7_db", "model_hrr3_db", "tran_hrr3_db", "tran_minus_cf_hrr3_db",
+                         "tran_minus_model_hrr3_db", "tran_cg_db",
                          "tran_phase_err_deg", "worst_path_hrr3", "tran_worst_path_hrr3"):
                 v = r[name]
                 print(f"seed{seed}_{name} = {v}" if isinstance(v, int) else f"seed{seed}_{name} = {v:.4f}")
@@ -336,6 +357,12 @@ def tran_main(args) -> int:
         path = args.record if os.path.isabs(args.record) else os.path.join(ROOT, args.record)
         with open(path, "w") as f:
             f.write(record_text(args.corner, args.cells, args.workdir, results, errors, args.emf))
+        cols = ("hrr3_db", "hrr7_db", "model_hrr3_db", "tran_hrr3_db", "tran_minus_model_hrr3_db")
+        with open(os.path.splitext(path)[0] + ".csv", "w") as f:
+            f.write("# generated by kabir.mismatch --tran (make mismatch-tran) with the record beside it\n")
+            f.write("seed," + ",".join(cols) + "\n")
+            for seed, r in results.items():
+                f.write(f"{seed}," + ",".join(f"{r[c]:.6g}" for c in cols) + "\n")
     return 1 if errors else 0
 
 

@@ -96,16 +96,22 @@ def _bins(t, vk, t0, period, mbin=1):
         raise PostError(str(e)) from None
 
 
-def tone_windows(vecs: dict, lo: float, f_if: float, tones=TONES) -> tuple[dict, dict]:
-    """({n: bin-1 phasors of the five paths}, {n: window start}) for each tone n: one
-    coherent IF period from SETTLE after the later of the phases' start and the tone
-    marker's step to n. Raises PostError if a vector is missing, the phases do not run
-    at lo, or a window leaves the data or holds another tone."""
+def tone_windows(vecs: dict, lo: float, f_if: float, tones=TONES, t_ph: float | None = None,
+                 periods: int = 1) -> tuple[dict, dict]:
+    """({n: IF phasors of the five paths}, {n: window start}) for each tone n: `periods`
+    coherent IF periods (one, the benches' measurement) from SETTLE after the later of the
+    phases' start and the tone marker's step to n, the IF's bin. The phases' start is
+    ph0's first rise (phase_start), or t_ph where the caller knows it exactly (the
+    model). Raises PostError if a vector is missing, the phases do not run at lo, or a
+    window leaves the data or holds another tone."""
     t = vector(vecs, "time")
     tone = vector(vecs, "tone")
     vk = paths(vecs)
-    t_ph = phase_start(vecs, lo)
-    period = 1.0 / f_if
+    if t_ph is None:
+        t_ph = phase_start(vecs, lo)
+    if int(periods) != periods or periods < 1:
+        raise PostError(f"the window must be a whole number of IF periods, got {periods!r}")
+    period = int(periods) / f_if
     X = {}
     starts = {}
     for n in tones:
@@ -113,7 +119,7 @@ def tone_windows(vecs: dict, lo: float, f_if: float, tones=TONES) -> tuple[dict,
         inside = (t >= t0) & (t <= t0 + period)
         if np.any(np.abs(tone[inside] - n) > 0.5):
             raise PostError(f"tone marker leaves {n} inside its window [{t0:.4g}, {t0 + period:.4g}] s")
-        X[n] = _bins(t, vk, t0, period)
+        X[n] = _bins(t, vk, t0, period, int(periods))
         starts[n] = t0
     return X, starts
 

@@ -184,10 +184,11 @@ def test_tran_main_without_cells_fails(tmp_path, capsys):
 
 
 def test_record_text():
-    r = {"hrr3_db": 35.2, "hrr7_db": 44.0, "tran_hrr3_db": 34.7, "tran_minus_cf_hrr3_db": -0.5,
-         "worst_path_hrr3": 3, "tran_worst_path_hrr3": 3, "tran_cg_db": 14.1, "cpu_s": {"blk_taps": 60.0, "blk_tran": 780.0}}
+    r = {"hrr3_db": 35.2, "hrr7_db": 44.0, "model_hrr3_db": 35.5, "tran_hrr3_db": 34.7, "tran_minus_cf_hrr3_db": -0.5,
+         "tran_minus_model_hrr3_db": -0.8, "worst_path_hrr3": 3, "model_worst_path_hrr3": 2, "tran_worst_path_hrr3": 4,
+         "tran_cg_db": 14.1, "cpu_s": {"blk_taps": 60.0, "blk_tran": 780.0}}
     text = mismatch.record_text("tt", "/x/cells.spice", "/x/run", {11: r}, {4: "block run blk_edges failed"})
-    assert "| 11 | 35.20 | 44.00 | 34.70 | -0.50 | 3, 3 | 14.10 | 1.0, 13.0 |" in text
+    assert "| 11 | 35.20 | 44.00 | 35.50 | 34.70 | -0.50 | -0.80 | 3, 2, 4 | 14.10 | 1.0, 13.0 |" in text
     assert "| 4 | failed: block run blk_edges failed" in text
 
 

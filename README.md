@@ -57,10 +57,31 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | clk5 paused 5 us low and 5 us high in RUN: phases out of order | max 0 at ff_hot | | | | | 0 | `pause` |
 | enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.3 / 0.09 | `late_clk5` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | `lna` |
-| NF estimate, DSB (dB) | stretch: max 12 | 8.3 | 7.8 | 7.8 | 9.1 | 9.2 | `noise` |
-| in-band IIP3 (dBm) | stretch: min -10 | -16.3 | not run | not run | not run | not run | `iip3` |
+| NF estimate, DSB (dB) | stretch: max 12 | 8.3 | 7.8 | 7.8 | 9.1 | 9.2 | `noise` (tap B alone; the folded estimate below) |
+| in-band IIP3 (dBm) | stretch: min -10 | -16.3 | not run | not run | not run | not run | `iip3` (now `make iip3`, outside CI) |
 
-The drawn core alone (`signoff/npath_core.toml`, same run): DRC no violation, LVS
+The real-number model, the sequencer's benches and the folded NF estimate, each run
+by `signoff sim` of its bench on the cells of commit 1baf250 (unchanged since a513133)
+with the drawn core extracted, or by the make target named:
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
+|---|---|---|---|---|---|---|---|
+| model HRR3, LO 300 MHz (dB) | min 35 | 44.93 | 45.75 | 45.27 | 39.80 | 42.74 | `model` at tt and ss_cold; `make model-band` elsewhere |
+| model HRR7, LO 300 MHz (dB) | min 35 | 52.03 | 52.64 | 50.39 | 49.72 | 50.51 | as above |
+| model conversion gain (dB) | | 14.46 | 13.43 | 13.74 | 14.55 | 14.62 | as above |
+| NF estimate, DSB, folded [R15] (dB) | stretch: max 12 | 8.82 | 7.52 | 9.12 | 8.59 | 10.37 | `noise` (`kabir.noise`) |
+
+The model against the closed form on one parameter set: gain within 0.02 dB, HRR3 and
+HRR7 within 0.2 dB (`tests/test_model.py`); over the band and corners, within 0.2 dB
+at every one of 25 points (`make model-band`, `docs/runs/model-band.md`: HRR3
+32.2-46.8 dB over LO 170-350 MHz, below 35 dB at the band's low end at the fast
+corners); over 24 mismatch samples at tt within 0.25 dB (`make model-mismatch`,
+worst 35.79 dB). Logic bench: 0 failures in 37733 checks; reset test: 0 unknown
+outputs in 120 samples (`logic`). Stock flow on the sequencer: 0 DRC violations after
+routing, worst setup slack +4.15 ns (slow), hold +0.105 ns (fast), with the 5% derate
+(`flow`). The datasheet (`docs/datasheet.md`) gathers every row.
+
+The drawn core alone (`signoff/npath_core.toml`, the a513133 run): DRC no violation, LVS
 match, extraction capacitance only; its row `hold_a` (a = T_slot / tau, 0.12 +- 25%)
 is 0.109 at tt, 0.079 at ss_cold and 0.083 at ss_hot, pending (attempts 2 and 3 meet
 it on the schematic, not landed: `docs/runs/hold-attempts.md`). The planted faults
@@ -81,10 +102,13 @@ in use; 39.3-45.5 dB over the corners). The three
 planted-perturbation cross-checks at EMF 2 mV (linear regime) agree on HRR3 within
 0.44 dB and miss on HRR7 by ~3 dB (`docs/runs/perturb_2mv.md`); at 20 mV all miss
 (`docs/runs/perturb.md`), for the reason under "Open items". NF is an estimate from
-`.noise` (ngspice has no periodic noise analysis). The per-sample transient of the
-mismatch bench (`make mismatch-tran`, cells before the LNA header) gave 37.62 dB at
-20 mV and 35.35 dB at 2 mV on the then-worst sample against the closed form's 35.13
-dB (`docs/runs/mismatch-tran.md`).
+`.noise` (ngspice has no periodic noise analysis): the front end's `.noise` at every
+sideband and the switches' thermal noise, folded by the conversion matrix
+(`kabir.noise`); 12.26 dB SSB at tt. IIP3 trade attempts: `docs/runs/iip3-attempts.md`
+(best -14.23 dBm, not landed). The per-sample transient of the mismatch bench (`make
+mismatch-tran`) on the CI run's worst sample (sample 1) gives 38.12 dB at 20 mV against
+the model's 35.90 dB and the closed form's 35.93 dB on the same block runs
+(`docs/runs/mismatch-tran.md`).
 
 ## Open items
 
@@ -97,11 +121,13 @@ prints. In short:
   0.12 +- 25%): attempts 2 and 3 (larger switches) meet it on the schematic and are
   recorded in `docs/runs/hold-attempts.md`, not landed (each needs the core redrawn
   and costs the phase generator's even/odd width and some power-down current);
-- the mismatch bench's stretch rows: the per-sample transient runs by `make
-  mismatch-tran` for chosen seeds, not in CI (16 samples would take 4-5 CPU-hours),
-  and the model's figure waits for the model;
-- the real-number model, the sequencer's logic bench, reset test and stock flow, and
-  the two faults that come with them (the model's and the logic's).
+- the mismatch bench's transistor stretch row and the model's agreement goal: the
+  per-sample transient runs by `make mismatch-tran` for chosen seeds, not in CI (16
+  samples would take 4-5 CPU-hours); the model's figure (`model_hrr3_db`) is measured
+  in CI on every sample. On the worst sample the model is 2.22 dB from the transient at
+  -30 dBm (35.90 against 38.12 dB), over the 2 dB goal, and 0.66 dB from it at 2 mV
+  (35.24 dB), where the taps do not compress (`docs/runs/mismatch-tran.md`,
+  `docs/runs/mismatch-tran-2mv.md`).
 
 The closed form is linear (the six-port front end solved by the conversion matrix):
 at tt it gives HRR3 43.5 dB where the -30 dBm transient gives 60.1 dB, because the
@@ -130,8 +156,10 @@ project's sign-off tool: `signoff run signoff/npath_core.toml` judges the drawn 
 the specification at every corner; the last line of each is its verdict. Only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands
 in `signoff/pending`, the one list of what is not met or not built yet. Also needed:
-ngspice 45, Yosys with read_slang, KLayout, Magic and netgen, the IHP SG13G2 kit
-under `$PDK_ROOT` (default /opt/pdk), Python 3.11.
+ngspice 45, Yosys with read_slang, KLayout, Magic and netgen, Verilator 5 (the model
+and the logic bench), Icarus Verilog (the reset test), OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow; the sequencer's
+stock flow), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3.11.
 
 Other targets: `make layout` (the drawn core: GDS, extraction, merged fingers), `make
 tables` (gm/ID, switch and delay tables from ngspice sweeps, `docs/tables-*.md`), `make
@@ -140,8 +168,13 @@ transistor transient at tt, `docs/runs/crosscheck.md`), `make perturb` (the thre
 planted-perturbation cross-checks, `docs/runs/perturb.md`; `EMF=0.002
 PERTURB_RECORD=docs/runs/perturb_2mv.md` for the linear regime), `make
 blocks-corners` (every block run at the five corners), `make mismatch-tran` (the
-mismatch bench's per-sample transient beside its closed form, for the seeds in
-`MM_SEEDS`, `docs/runs/mismatch-tran.md`).
+mismatch bench's per-sample transient beside its closed form and the model, for the
+seeds in `MM_SEEDS`, `docs/runs/mismatch-tran.md`), `make model` and `make logic` (the
+real-number model's and the logic bench's Verilator builds), `make model-band` (the
+model over LO 170-350 MHz at every corner, `docs/runs/model-band.md`), `make
+model-mismatch` (the model over mismatch samples `MODEL_SEEDS` at tt,
+`docs/runs/model-mismatch.md`), `make flow` (the sequencer through the stock OpenROAD
+flow). `python3 tools/plots.py` makes the datasheet's plots from recorded runs.
 
 ## Layout of the project
 
@@ -150,9 +183,11 @@ mismatch bench's per-sample transient beside its closed form, for the seeds in
 | `cells/` | one leaf a file, hand-written SPICE: `bias`, `lna`, `taps`, `phasegen`, `npath_core`; the levels `kabir_fold_analog` and `kabir_fold` |
 | `layout/npath_core.py` | the drawn core: one gdstk script placing the kit's PCells, common-centroid floorplan (`make layout`) |
 | `rtl/seq.sv`, `synth/seq.tcl`, `tools/netlist_spice.py` | the sequencer, its synthesis to the kit's cells and its transistor-level netlist (`build/seq/seq.spice`) |
+| `model/` | the real-number SystemVerilog model (`kabir_fold_model.sv` with `pg_model.sv`, `npath_model.sv` and `rtl/seq.sv`), its mixer bench, the sequencer's logic bench and reset test |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow and its slow/fast timing (`flow/run.py`, `flow/README.md`) |
 | `benches/` | plain ngspice decks: one per bench that signoff runs, and the block runs `blk_*.sp` of the closed form |
-| `kabir/` | measurement (raw reader, FFT figures, post-processors, phase edges), the closed form of the switched network, its block runs and the mismatch bench |
+| `kabir/` | measurement (raw reader, FFT figures, post-processors, phase edges), the closed form of the switched network, its block runs, the mismatch bench, the model's parameters and runs (`model.py`), the logic bench (`logic.py`), the NF estimate (`noise.py`) |
 | `tests/` | tests of the measurement, model and tool code; `tests/cases/` holds inputs the project wrote; `tests/faults/` the planted faults |
 | `tools/` | table generators, netlist writer, finger merger, cross-check, CI time and results tables |
 | `signoff/` | the two configurations (`kabir_fold`, kind models; `npath_core`, kind analog), the project's copy of the locked limits, the pending list |
-| `docs/` | design notes, review table, tables, CI time, recorded runs, the layout's picture |
+| `docs/` | the datasheet (`datasheet.md`) and its plots (`plots/`, from `tools/plots.py`), design notes, review table, tables, CI time, recorded runs, the layout's picture |

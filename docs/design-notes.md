@@ -445,8 +445,126 @@ form), the schematic or an extracted layout.
   is subthreshold, holds for the PMOS only; so the header is a PMOS at L 0.26 um
   (least off current x on resistance) and the bias switch an NMOS at L 0.13 um.
 
+## The real-number model (model/, kabir/model.py)
+
+The model is the closed form's network in discrete time, driven by the sequencer's own
+RTL and the phase generator's logic: model/kabir_fold_model.sv (the ports of
+kabir_fold), model/pg_model.sv (rings, synchroniser, gate), model/npath_model.sv (front
+end as per-tone Norton currents and a fitted six-port, gate delays, sixty switches,
+hold capacitors; the equations are in its header). Its parameters come from the block
+runs of one corner and LO (kabir.model writes them); 1000 steps per LO period.
+
+- **The model and the transistors on the worst mismatch sample (goal <= 2 dB, open).**
+  Sample 1 at tt (the CI run's worst): model 35.90 dB, closed form 35.93, transistor
+  transient 38.12 dB at EMF 20 mV (-30 dBm): 2.22 dB apart; at EMF 2 mV the transient
+  gives 35.24 dB, 0.66 dB from the model (`make mismatch-tran`, docs/runs/
+  mismatch-tran.md and mismatch-tran-2mv.md). Cause: at -30 dBm the taps compress
+  unequally (the A/C compensation was set on large-signal transients, R6), and the
+  model's per-tone gains are small-signal (blk_taps' .ac). Next: per-tone gains from a
+  large-signal block run of the front end at the interface's level.
+- **Icarus is too slow for the state update.** A 16 x 16 solve every 3.3 ps over
+  700 ns is ~2e8 operations; Icarus ran a 2.6e7-operation loop of reals in 39 s
+  (0.66 M/s), Verilator in 0.05 s. Fix: the model is built by Verilator (`make
+  model`, ~50 s); its mixer bench runs 700 ns in ~3 s.
+- **Verilator ignores intra-assignment delays.** `b <= #(d) a` never changed b (a test
+  module, Verilator 5.046). Fix: pg_model gives the phases as logic at the clk5 edges,
+  and npath_model queues each gate edge with its time (edge + d_rise or d_fall) and
+  weights each switch by its gate's share of the step.
+- **A block woken without a change restarted the enable path.** With `always
+  @(bias_en)` the front end's start time was reset during RUN (Verilator woke the
+  block at other flops' writes): sample 1 of a mismatch run gave cg 9.1 dB, HRR3 28.4
+  dB and 2.1 deg of phase error against the closed form's 14.4 dB, 35.9 dB and 0.17
+  deg. Fix: edge events (posedge/negedge bias_en), and the gates and the RF history
+  keep their last level and time. Then cg 14.391 / 14.391 dB, HRR3 35.91 / 35.93 dB,
+  HRR7 45.20 / 45.21 dB, phase error 0.175 / 0.174 deg (model / closed form on the
+  fitted six-port of the same block runs).
+- **The measured ph0 crossing is too coarse.** The mixer's measurement finds the
+  phases' start on ph0 and checks every period within 1%; at the model's 33 ps output
+  step one period read 3.2995 ns against 3.3333. Fix: the model reports gate 0's first
+  rise exactly (column t_ph0) and kabir.post.tone_windows takes it as the start.
+- **The LO ripple leaks into one IF period at other LOs.** The band sweep's first run
+  measured one IF period as the benches do: at LO 300 MHz that holds 20 LO periods, but
+  at 170 MHz 11.33, and the baseband's LO-rate ripple leaked into the IF bin: the model
+  read HRR3 35.03 dB at tt, 170 MHz, against the closed form's 36.47 on the same
+  parameters, and 40.72 against 44.73 at ss_hot (docs/runs/model-band.md as first
+  written; LO 300 MHz agreed within 0.05 dB). Fix: the model's measurement takes the
+  fewest whole IF periods that hold whole LO periods (three at 170, 200, 250 and
+  350 MHz, one at 300): 36.45 and 44.69 dB.
+- **A tone change read as a tone the parameters lack.** With the longer tones the RF
+  period measured across the change from 3LO+IF to 7LO+IF mapped to n = 8, 9 or 10 and
+  the model stopped ("not at a tone"). Fix: a period counts once two in a row agree
+  within 1%.
+- **The enable path is not one time constant.** Tap B's envelope after bias_en is flat
+  for ~53 ns (the bias's start-up) and then rises in ~19 ns at tt; a single
+  1 - exp(-t/tau) fitted at 63% gave tau = 92 ns. Fix: a delayed first-order start
+  (t_en, tau_en from the 10% and 90% points; 53.6 and 19.0 ns at tt).
+- **The enable block run's cost.** 200 ns at a 20 ps step cap and reltol 1e-4 took
+  179 s CPU at tt; 160 ns at 100 ps and reltol 1e-3 take 44 s and give t_en and
+  tau_en within 0.2 ns and 0.05 ns of it.
+- **The six-port fit beyond its data.** The first fit put 14 real poles from 30 MHz
+  to 300 GHz, beyond the top sideband (80 LO): at LO 300 MHz it fit within 1.2e-4 and
+  gave the closed form's HRR3 within 0.00 dB, but its D and E were not positive (D's
+  symmetric part down to -0.15 S at 300 MHz, -0.83 S and E -0.22 pF at 200 MHz), and at
+  LO 200 MHz the model's state update grew to NaN at 64 ns (band sweep, tt). Cause:
+  poles above the data leave D and E free to cancel them. Fix: poles up to the top
+  sideband only; the fit refuses a D or E that is not positive. Fit within 4-7e-4,
+  closed form on the fitted six-port within 0.003 dB of HRR3 and 0.002 dB of HRR7 on
+  sample 1, D ~ 2 mS and E ~ 0.19 pF at the three LOs tried.
+
+## Sequencer flow (flow/run.py)
+
+- **Power grid refused the first floorplan.** At 26% utilisation the core was 52.9 um
+  wide and the platform's grid stopped with PDN-0185 (TopMetal2 straps at a 75.6 um
+  pitch from 13.6 um need more). Fix: CORE_UTILIZATION 20 (58.9 um core, 93.9 um die).
+- **en untimed.** A bare set_max_delay from en and rst_n left en's path to the first
+  synchroniser flop unconstrained (check_setup: inputs without input delay, one
+  unconstrained endpoint). Fix: input delay 0 on clk50, set_max_delay 5
+  -ignore_clock_latency and set_false_path -hold from both; flow/run.py now fails
+  on any check_setup warning.
+- **The flow laid out another circuit.** ORFS's own Yosys run on rtl/seq.sv made 35
+  cells, the project's synthesis 31, and signoff refused the figures ("never read
+  $SIGNOFF_NETLIST"). Fix: flow/run.py writes the seq subcircuit of $SIGNOFF_NETLIST
+  as Verilog and the flow starts from it (SYNTH_NETLIST_FILES).
+- **Two Liberty revisions.** The ORFS platform's copies are 0.1.3 and the kit's are
+  0.1.4, with different pin capacitance ranges. Fix: the flow repairs and
+  flow/run.py times with the kit's views (SLOW_LIB_FILES, FAST_LIB_FILES).
+
+## Sequencer logic bench (model/logic_tb.sv, model/seq_reset_tb.sv, kabir/logic.py)
+
+- **Rings unloaded at time 0.** The first run counted one failure at 2.12 ns: ring A
+  read 00000 while ring_load was high. Verilator starts every variable at zero, so
+  ring_load is 1 from time 0 with no posedge, and pg_model's rings take their load only
+  at the first clk5 edges. Fix: the bench samples the phases from clk5's second period.
+- **Reset test on another netlist.** The reset test first ran an Icarus binary built by
+  make from build/seq/seq_netlist.v, and signoff refused the figures ("never read
+  $SIGNOFF_NETLIST"). Fix: kabir.logic writes the seq subcircuit of $SIGNOFF_NETLIST as
+  structural Verilog (pins by each cell's .subckt order, supplies dropped) and compiles
+  the reset test on it in the run folder, so the reset test runs the netlist that is judged.
+
 ## Noise estimate
 
+- **The estimate took tap B alone [R15].** Tap B's `.noise`, weighted by the ideal LO
+  harmonics, gave 8.3 dB at tt. It left out taps A and C, the switches, the lower
+  sidebands and the network's own conversion. Fix: `kabir.noise` measures the six-port,
+  R_on, the hold capacitors and the front end's noise at |m| <= 40 in one bench, and
+  folds them by the conversion matrix. The noise through lp/ln is one EMF source,
+  correlated across the taps; each tap's own rest is independent; the switches give
+  4kT/R_on over their slots. Result: 8.82 / 7.52 / 9.12 / 8.59 / 10.37 dB DSB (tt /
+  ss_cold / ss_hot / ff_cold / ff_hot), 12.26 dB SSB at tt, about 2 CPU-min a corner
+  (`signoff sim` of the noise bench at each corner, extracted core).
+- **Folding converged slowly on lines without capacitance.** A test network with no
+  line capacitance and R_th >> R_on gave the 5th harmonic's conversion at 0.61 / 0.85 /
+  1.15 of the exact 1.51 at M = 12 / 24 / 48. Cause: the line nodes follow the switch
+  edges. The measured lines have about 200 fF, and nf_trunc_db is 0.02-0.07 dB at every
+  corner. Fix: the tests use R_th << R_on, or line capacitance checked against the exact
+  per-slot solution.
+- **IIP3: the taps steer their whole tail at the iip3 bench's level [R16].** About
+  330 mV peak at the tap gates at -25 dBm a tone; tap B is about 1 dB into compression.
+  Headroom (s3) is not the limit. Degeneration plus coupling capacitors x0.4 gives
+  -15.04 / -14.23 dBm (s5 / s6) for 1.5 / 2.3 dB of gain at ss_cold and about 4.6 dB of
+  HRR3. Smaller coupling capacitors alone (s4) raise the LNA's gain by as much as they
+  cut the taps' input, which frees 0.33 dB of gain and 0.17 dB of NF
+  (`docs/runs/iip3-attempts.md`; not landed).
 - **No operating point at ss_cold with the extracted core.** The noise bench's .op
   failed at ss_cold in the CI run of 828f54d ('Transient op failed, timestep too
   small', after dynamic gmin stepping failed; the taps' rppd loads outside vmax on the
