@@ -37,7 +37,8 @@
 //
 // which leaves one 16 x 16 linear solve per step. With 1000 steps per LO period it
 // agrees with the closed form's conversion matrix on the same parameters within
-// 0.05 dB in HRR3, HRR7 and gain (tests/test_model.py).
+// ~0.1 dB in HRR3 and HRR7 and 0.01 dB in gain (tests/test_model.py holds it to 0.2
+// and 0.02 dB; the band sweep's 25 points agree within 0.2 dB).
 //
 // Gates: phase s's logic (pg_model) changes at a clk5 edge; its switch gate follows
 // d_rise[s] or d_fall[s] later (measured: g0's rise after the clk5 edge that begins

@@ -23,11 +23,10 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit a513133 (2026-12-21; the commits after it change documents, the
-default seed of `make mismatch-tran`, which CI does not run, the pending list's words,
-and the code of the mixer post's window search, shared with the per-sample transient,
-with the tests passing), its
-folder build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
+clone of commit 4ab1714 (2026-12-21; every transistor figure equal to the run of
+a513133's; the commits after it aim the tap-C fault at the model's row at typical, run
+the Python tests beside signoff, and change documents), its folder
+build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the
 leaves other than the core have no layout). LO 300 MHz, IF 15 MHz, -30 dBm available
@@ -42,7 +41,7 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | supply power while mixing (mW) | max 24 at tt | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 | `mixer` |
 | enable to 1 dB (ns) | max 300 | 168 | 214 | 187 | 166 | 166 | `enable` |
 | HRR3, worst of 16 mismatch samples, closed form on block runs (dB) | min 30 at tt | 35.9 (sample 1; median 40.1) | | | | | `mismatch` |
-| power-down current (uA) | max 10 at ff_hot | 2.18 | 1.68 | 1.90 | 3.03 | 6.16 | `powerdown` |
+| power-down current (uA) | max 10 at ff_hot | 2.18 | (1.68) | (1.90) | (3.03) | 6.16 | `powerdown` (in brackets: the run of a513133; since, ff_hot and tt only) |
 | bias start-up to 5% (ns) | max 200 | 52 | 66 | 72 | 36 | 42 | `startup` |
 | start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.5e-08 | 5.1e-05 | 2.3e-06 | 7.2e-04 | `startup` |
 | reference against design (%) | +-10 | -0.46 | -2.69 | -1.27 | +0.35 | +0.72 | `startup` |
@@ -57,19 +56,20 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | clk5 paused 5 us low and 5 us high in RUN: phases out of order | max 0 at ff_hot | | | | | 0 | `pause` |
 | enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.3 / 0.09 | `late_clk5` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | `lna` |
-| NF estimate, DSB (dB) | stretch: max 12 | 8.3 | 7.8 | 7.8 | 9.1 | 9.2 | `noise` (tap B alone; the folded estimate below) |
-| in-band IIP3 (dBm) | stretch: min -10 | -16.3 | not run | not run | not run | not run | `iip3` (now `make iip3`, outside CI) |
+| in-band IIP3 (dBm) | stretch: min -10 | (-16.3) | not run | not run | not run | not run | `iip3`: the run of a513133; since, `make iip3`, outside CI |
 
-The real-number model, the sequencer's benches and the folded NF estimate, each run
-by `signoff sim` of its bench on the cells of commit 1baf250 (unchanged since a513133)
-with the drawn core extracted, or by the make target named:
+The real-number model, the sequencer's benches and the folded NF estimate, same run
+(the model: parameters from this corner's block runs; the noise: an estimate):
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | run |
 |---|---|---|---|---|---|---|---|
-| model HRR3, LO 300 MHz (dB) | min 35 | 44.93 | 45.75 | 45.27 | 39.80 | 42.74 | `model` at tt and ss_cold; `make model-band` elsewhere |
-| model HRR7, LO 300 MHz (dB) | min 35 | 52.03 | 52.64 | 50.39 | 49.72 | 50.51 | as above |
-| model conversion gain (dB) | | 14.46 | 13.43 | 13.74 | 14.55 | 14.62 | as above |
+| model HRR3, LO 300 MHz (dB) | min 35 | 44.92 | 45.75 | 45.26 | 39.80 | 42.74 | `model` |
+| model HRR7, LO 300 MHz (dB) | min 35 | 52.03 | 52.64 | 50.38 | 49.72 | 50.51 | `model` |
+| model conversion gain (dB) | | 14.46 | 13.43 | 13.73 | 14.55 | 14.62 | `model` |
+| model HRR3, worst of 16 mismatch samples (dB) | stretch: min 30 | 35.90 (sample 1) | | | | | `mismatch` |
 | NF estimate, DSB, folded [R15] (dB) | stretch: max 12 | 8.82 | 7.52 | 9.12 | 8.59 | 10.37 | `noise` (`kabir.noise`) |
+| logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | | | `logic` |
+| routed: DRC violations; setup / hold slack, slow and fast, 5% derate (ns) | 0; >= 0 | 0; +4.15 / +0.105 | | | | | `flow` |
 
 The model against the closed form on one parameter set: gain within 0.02 dB, HRR3 and
 HRR7 within 0.2 dB (`tests/test_model.py`); over the band and corners, within 0.2 dB
@@ -77,11 +77,12 @@ at every one of 25 points (`make model-band`, `docs/runs/model-band.md`: HRR3
 32.2-46.8 dB over LO 170-350 MHz, below 35 dB at the band's low end at the fast
 corners); over 24 mismatch samples at tt within 0.25 dB (`make model-mismatch`,
 worst 35.79 dB). Logic bench: 0 failures in 37733 checks; reset test: 0 unknown
-outputs in 120 samples (`logic`). Stock flow on the sequencer: 0 DRC violations after
-routing, worst setup slack +4.15 ns (slow), hold +0.105 ns (fast), with the 5% derate
-(`flow`). The datasheet (`docs/datasheet.md`) gathers every row.
+outputs in 120 samples. The planted faults: the tap-C fault (kc = ka) takes the model's
+HRR3 to 32.8-34.1 dB (caught at every corner), the BIAS fault gives the logic bench 101
+failures, the tap-B fault fails the B/A row, the layout fault lvs. The datasheet
+(`docs/datasheet.md`) gathers every row.
 
-The drawn core alone (`signoff/npath_core.toml`, the a513133 run): DRC no violation, LVS
+The drawn core alone (`signoff/npath_core.toml`, same run): DRC no violation, LVS
 match, extraction capacitance only; its row `hold_a` (a = T_slot / tau, 0.12 +- 25%)
 is 0.109 at tt, 0.079 at ss_cold and 0.083 at ss_hot, pending (attempts 2 and 3 meet
 it on the schematic, not landed: `docs/runs/hold-attempts.md`). The planted faults
@@ -90,8 +91,9 @@ caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults che
 
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
 SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
-same-parity skew at the band's top edge, the logic rows, the model's agreement
-goal); CI exit 0 after 82.4 minutes (`docs/ci-time.md`). Power-down at ff_hot is met
+same-parity skew at the band's top edge, the model's agreement goal); CI exit 0 after
+98.6 minutes, over the 90-minute budget; with the fault's row and the tests' order
+changed since, ~88 minutes expected, not measured whole (`docs/ci-time.md`). Power-down at ff_hot is met
 since the LNA's supply header and the bias core's drain switch (6.16 uA; design
 notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.3 dBm, the falling-edge skew
 and the largest gap between phases at the slow corners.
@@ -126,8 +128,15 @@ prints. In short:
   samples would take 4-5 CPU-hours); the model's figure (`model_hrr3_db`) is measured
   in CI on every sample. On the worst sample the model is 2.22 dB from the transient at
   -30 dBm (35.90 against 38.12 dB), over the 2 dB goal, and 0.66 dB from it at 2 mV
-  (35.24 dB), where the taps do not compress (`docs/runs/mismatch-tran.md`,
-  `docs/runs/mismatch-tran-2mv.md`).
+  (35.24 dB), where the taps do not compress; with per-tone gains from a large-signal
+  transient of the front end the model comes within 1.33 dB (not landed: its block runs
+  do not fit CI's budget; `docs/runs/model-agreement.md`);
+- IIP3 (stretch): -16.3 dBm at tt against -10; its bench runs by `make iip3`, outside
+  CI for the time budget (`iip3_outside_ci`); trade attempts s1-s6 in
+  `docs/runs/iip3-attempts.md` (best -14.23 dBm, not landed: it costs ~4.6 dB of HRR3
+  and leaves 0.31 dB of gain margin at ss_cold);
+- the CI run of 4ab1714 took 98.6 minutes, over the 90-minute budget; the two changes
+  since are expected to bring it to ~88 (`docs/ci-time.md`), not measured whole.
 
 The closed form is linear (the six-port front end solved by the conversion matrix):
 at tt it gives HRR3 43.5 dB where the -30 dBm transient gives 60.1 dB, because the

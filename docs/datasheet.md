@@ -48,12 +48,12 @@ rf_in there is the 50 ohm source's EMF).
 ## Results
 
 LO 300 MHz, IF 15 MHz, -30 dBm available, trims 1000, worst of the five paths.
-Transistor figures: one run of `.ci/run` on a clean clone of commit a513133
-(docs/ci-time.md; the cells are unchanged since). Model figures: at tt, `signoff sim signoff/kabir_fold.toml model --corner tt` (the
-model bench, its enable path measured too); at the other corners, the LO 300 MHz points
-of the band sweep (`make model-band`, docs/runs/model-band.md: the same block runs and
-model, the enable path not run, which no figure here sees). Both on the cells of this
-release with the drawn core extracted.
+Transistor figures: one run of `.ci/run` on a clean clone of commit 4ab1714
+(docs/ci-time.md; every transistor figure equal to that of the run of a513133; the
+power-down figures at ss_cold, ss_hot and ff_cold, in brackets, and IIP3 from the run of
+a513133, whose cells are these). Model figures: the model bench (`model`) of the same run, at each corner from that
+corner's block runs (the band sweep's LO 300 MHz points, `make model-band`, agree
+within 0.01 dB).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | source |
 |---|---|---|---|---|---|---|---|
@@ -63,14 +63,14 @@ release with the drawn core extracted.
 | phase error between paths (deg) | max 5 | 0.13 | 0.31 | 0.32 | 0.02 | 0.09 | transistors, `mixer` |
 | supply power while mixing (mW) | max 24 at tt | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 | transistors, `mixer` |
 | enable, en to basebands within 1 dB (ns) | max 300 | 168 | 214 | 187 | 166 | 166 | transistors, `enable` |
-| power-down current (uA) | max 10 at ff_hot | 2.18 | 1.68 | 1.90 | 3.03 | 6.16 | transistors, `powerdown` |
+| power-down current (uA) | max 10 at ff_hot | 2.18 | (1.68) | (1.90) | (3.03) | 6.16 | transistors, `powerdown` |
 | HRR3, worst of 16 mismatch samples at tt (dB) | min 30 | 35.9 (sample 1) | | | | | closed form on transistor block runs, `mismatch` |
-| HRR3 (dB), model | min 35 (project row) | 44.93 | 45.75 | 45.27 | 39.80 | 42.74 | model, `model` / `make model-band` |
-| HRR7 (dB), model | min 35 (project row) | 52.03 | 52.64 | 50.39 | 49.72 | 50.51 | model, `model` / `make model-band` |
-| conversion gain (dB), model | | 14.46 | 13.43 | 13.74 | 14.55 | 14.62 | model, `model` / `make model-band` |
+| HRR3 (dB), model | min 35 (project row) | 44.92 | 45.75 | 45.26 | 39.80 | 42.74 | model, `model` |
+| HRR7 (dB), model | min 35 (project row) | 52.03 | 52.64 | 50.38 | 49.72 | 50.51 | model, `model` |
+| conversion gain (dB), model | | 14.46 | 13.43 | 13.73 | 14.55 | 14.62 | model, `model` |
 | HRR3, worst of 16 mismatch samples at tt, model (dB) | stretch: min 30 | 35.90 (sample 1) | | | | | model on each sample's block runs, `mismatch` |
 | HRR3 of that sample, transistor transient at -30 dBm (dB) | stretch: min 30 | 38.12 (sample 1) | | | | | transistors, `make mismatch-tran` (outside CI) |
-| model against that transient, abs(35.90 - 38.12) (dB) | goal: max 2 | **2.22** | | | | | goal `model_hrr3_agreement_db` (unmet, pending) |
+| model against that transient, abs(35.90 - 38.12) (dB) | goal: max 2 | **2.22** | | | | | goal `model_hrr3_agreement_db` (unmet, pending; 0.66 against the transient at 2 mV, 1.33 with large-signal per-tone gains, not landed: docs/runs/model-agreement.md) |
 | bias start-up to 5% (ns) | max 200 | 52 | 66 | 72 | 36 | 42 | transistors, `startup` |
 | start-up injector after settling (% of reference) | max 1 | 1.4e-05 | 2.5e-08 | 5.1e-05 | 2.3e-06 | 7.2e-04 | transistors, `startup` |
 | reference current against design (%) | +-10 | -0.46 | -2.69 | -1.27 | +0.35 | +0.72 | transistors, `startup` |
@@ -88,7 +88,7 @@ release with the drawn core extracted.
 | sequencer logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | | | model (seq RTL) and Icarus on the seq netlist, `logic` |
 | sequencer routed: DRC violations; slack at slow and fast, 5% derate (ns) | 0; >= 0 | 0; setup +4.15 (slow), hold +0.105 (fast) | | | | | OpenROAD stock flow, `flow` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | transistors, `lna` |
-| NF, DSB (dB) | stretch: max 12 | 8.82 | 7.52 | 9.12 | 8.59 | 10.37 | estimate: `.noise` of the front end and the switches' thermal noise folded by the conversion matrix, `noise` |
+| NF, DSB (dB) | stretch: max 12 | 8.82 | 7.52 | 9.12 | 8.59 | 10.37 | estimate (12.26 dB SSB at tt): `.noise` of the front end and the switches' thermal noise folded by the conversion matrix, `noise` |
 | in-band IIP3 (dBm) | stretch: min -10 | **-16.3** | not run | not run | not run | not run | transistors, `iip3` (run of a513133; now outside CI, `make iip3`; trade attempts docs/runs/iip3-attempts.md, best -14.23) |
 
 Bold: unmet. Each unmet row stands in `signoff/pending` with its attempts and best

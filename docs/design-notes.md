@@ -460,8 +460,10 @@ runs of one corner and LO (kabir.model writes them); 1000 steps per LO period.
   gives 35.24 dB, 0.66 dB from the model (`make mismatch-tran`, docs/runs/
   mismatch-tran.md and mismatch-tran-2mv.md). Cause: at -30 dBm the taps compress
   unequally (the A/C compensation was set on large-signal transients, R6), and the
-  model's per-tone gains are small-signal (blk_taps' .ac). Next: per-tone gains from a
-  large-signal block run of the front end at the interface's level.
+  model's per-tone gains are small-signal (blk_taps' .ac). Attempt 3: per-tone gains
+  from a transient of the front end at 20 mV (open lines; tap B compresses 0.30 dB, A
+  0.17 and C 0.21 at LO+IF) give the model 36.79 dB, 1.33 dB from the transient
+  (docs/runs/model-agreement.md); not landed, for its CI cost.
 - **Icarus is too slow for the state update.** A 16 x 16 solve every 3.3 ps over
   700 ns is ~2e8 operations; Icarus ran a 2.6e7-operation loop of reals in 39 s
   (0.66 M/s), Verilator in 0.05 s. Fix: the model is built by Verilator (`make
