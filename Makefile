@@ -77,7 +77,7 @@ tables: deps
 mixer: setup
 	signoff sim $(CONFIG) mixer --corner tt
 
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/: the drawn core alone (DRC, LVS, extraction, its row),

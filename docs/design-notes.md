@@ -15,6 +15,16 @@ form), the schematic or an extracted layout.
   points, 223 s, HRR3 39.09 dB against 39.23 dB and HRR7 48.54 against 47.65 dB
   (trapezoidal with the same limits: 183 s, 38.96 and 48.64 dB; schematic core,
   ideal sources; runs outside the project, not kept).
+- **CI over its budget again, with the model and logic work.** The CI run of 4ab1714
+  took 98.6 minutes (docs/ci-time.md). Causes, from its spans: late_clk5, the first
+  project row, started 52 minutes in behind the locked rows' runs and ended the rows
+  at 83.5 minutes; the faults ran after the rows, and signoff reran the tap-C fault's
+  row (`model_hrr3`, five corners) two runs at a time: 9.6 minutes; the Python tests
+  ran before signoff: 3.8 minutes. Fixes: the fault aims at `model_hrr3_tt`, the
+  model's HRR3 at typical alone (2.95 minutes measured with `--only faults` in that
+  clone); the tests run beside signoff (`make -j2 check`); the iip3 bench (31 CPU-min)
+  and three powerdown corners had already left CI. Expected ~88 minutes, not measured
+  whole.
 - **CI over its 90-minute budget.** The CI run of 828f54d took 98.6 minutes and the
   landing run 100.8 (docs/ci-time.md). Causes and fixes, each measured: the enable
   bench ran to 480 ns where its envelope is flat from ~250 ns (cut at 360 ns, the
