@@ -85,6 +85,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 LIMITS = os.path.join(ROOT, "signoff", "kabir_fold.limits.toml")
 CELLS = ("bias", "lna", "taps", "phasegen", "npath_core")  # the leaves, in instance order
+ANALOG = os.path.join(ROOT, "cells", "kabir_fold_analog.spice")  # the level above the leaves
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TONES = tuple(range(1, 8))  # n of the tones n f_lo + f_if in the taps run
 R_ON_FREQ = 1e3  # Hz: hold capacitors open, switch resistances real
@@ -197,6 +198,24 @@ LINE_NODES = [f"xana.{x}" for x in LINES]
 GATES = [f"xana.xcore.g{s}" for s in range(NPHASE)]
 PHASES = [f"xana.ph{s}" for s in range(NPHASE)]
 PINS = [f"bb{k}{side}" for k in range(NPATH) for side in "pn"]
+
+def signoff_bench(f_lo: float, f_if: float, msb: int = CM_SIDEBANDS) -> Bench:
+    """The Bench of a signoff command bench (mismatch, model, noise): signoff's header
+    ($SIGNOFF_HEADER: models, corner, seed), its cells ($SIGNOFF_NETLIST) and the analog
+    level above them, in the run folder ($SIGNOFF_DIR). BlockError if one is unset or
+    missing."""
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise BlockError(f"{name} is not set: run this bench through signoff")
+        paths[name] = value
+    for f in (paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], ANALOG):
+        if not os.path.isfile(f):
+            raise BlockError(f"{f}: no such file")
+    return Bench([paths["SIGNOFF_HEADER"]], [paths["SIGNOFF_NETLIST"], ANALOG], paths["SIGNOFF_DIR"], f_lo, f_if,
+                 msb=msb)
+
 
 # ---- running a deck ------------------------------------------------------------
 

@@ -63,11 +63,10 @@ import numpy as np
 
 from . import measure as m
 from . import post
-from .blocks import (ROOT, LIMITS, PHASES, Bench, BlockError, _read, check_op, logged_times,
-                     measure_network, read_corners, run_deck)
+from .blocks import (ANALOG, ROOT, LIMITS, PHASES, Bench, BlockError, _read, check_op, logged_times,
+                     measure_network, read_corners, run_deck, signoff_bench)
 from .closedform import baseband
 
-ANALOG = os.path.join(ROOT, "cells", "kabir_fold_analog.spice")
 TRAN_TONES = (1, 3)  # harmonic index of the transient's tones: LO+IF, then 3LO+IF
 # blk_tran with two tones back to back: 3LO+IF from t3, the 7LO+IF step (t7) past the
 # end. The phases run from ~9 ns, so the LO+IF window is ~109-176 ns and the 3LO+IF
@@ -188,23 +187,10 @@ def device_quantity(bench: Bench, deck: str, quantity: str, params: dict | None 
         raise BlockError(f"{deck} op: {q} = {found[0]!r} is not a number (see {log})") from None
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BlockError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
 def bench_main(args) -> int:
     """The CI bench: one sample from signoff's variables."""
     try:
-        header = _env("SIGNOFF_HEADER")
-        netlist = _env("SIGNOFF_NETLIST")
-        workdir = _env("SIGNOFF_DIR")
-        for f in (header, netlist, ANALOG):
-            if not os.path.isfile(f):
-                raise BlockError(f"{f}: no such file")
-        bench = Bench([header], [netlist, ANALOG], workdir, args.lo, args.f_if)
+        bench = signoff_bench(args.lo, args.f_if)
         net, det = measure_network(bench)
         figures = sample_figures(*(baseband(net, n) for n in (1, 3, 7)))
         figures += model_figures(bench, net, det)

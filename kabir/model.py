@@ -453,26 +453,14 @@ def model_sample(bench: Bench, net: Network, det: dict, enable: tuple, tones=MOD
     return figs, fit
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
 def bench_main(args) -> int:
-    from .blocks import measure_network
-    from .mismatch import ANALOG
+    from .blocks import measure_network, signoff_bench
 
     try:
-        header, netlist, workdir = (_env(x) for x in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        for f in (header, netlist, ANALOG):
-            if not os.path.isfile(f):
-                raise ModelError(f"{f}: no such file")
-        bench = Bench([header], [netlist, ANALOG], workdir, args.lo, args.f_if)
+        bench = signoff_bench(args.lo, args.f_if)
         net, det = measure_network(bench)
         enable = run_enable(bench)
-        figs, _ = model_sample(bench, net, det, enable, source=f"signoff run folder {workdir}")
+        figs, _ = model_sample(bench, net, det, enable, source=f"signoff run folder {bench.workdir}")
         figs["t_en_ns"] = enable[0] * 1e9
         figs["tau_en_ns"] = enable[1] * 1e9
     except (BlockError, ValueError, OSError) as e:
@@ -492,7 +480,7 @@ def params_main(args) -> int:
     import glob
 
     from .blocks import measure_network
-    from .mismatch import ANALOG
+    from .blocks import ANALOG
 
     try:
         folder = args.params_from
@@ -530,7 +518,7 @@ def sweep_netlist() -> list:
     """The netlist the CI benches simulate: the leaves (npath_core as its merged
     extraction, `make layout`) and the analog level."""
     from .blocks import CELLS
-    from .mismatch import ANALOG
+    from .blocks import ANALOG
 
     files = [os.path.join(ROOT, "cells", f"{c}.spice") for c in CELLS if c != "npath_core"]
     files.insert(CELLS.index("npath_core"), os.path.join(ROOT, "build", "extracted", "npath_core_merged.spice"))

@@ -66,7 +66,7 @@ import numpy as np
 import scipy.linalg
 
 from .blocks import (ROOT, Bench, BlockError, GATES, _read, _vec, cell_files, check_op, corner_header,
-                     measure_network, run_deck)
+                     measure_network, run_deck, signoff_bench)
 from .closedform import NNODE, NPATH, TAPS, Network, _bb_node, conversion_system
 
 __all__ = ["NoiseError", "FrontEndNoise", "parse_noise", "path_transfers",
@@ -78,7 +78,6 @@ R_SOURCE = 50.0
 MSB = 40  # sidebands of the noise bench (nf_trunc_db shows the change from M/2)
 OWN_TOL = 0.05  # a tap's own density below -5% of its total means the inputs disagree
 LINES = ("ap", "an", "bp", "bn", "cp", "cn")
-ANALOG = os.path.join(ROOT, "cells", "kabir_fold_analog.spice")
 
 
 class NoiseError(RuntimeError):
@@ -321,13 +320,6 @@ def estimate(bench: Bench):
     return figures(res, half)
 
 
-def _env(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise NoiseError(f"{name} is not set: run this bench through signoff, or give --corner")
-    return value
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kabir.noise", description=__doc__.split("\n\n")[0])
     ap.add_argument("--lo", type=float, default=300e6, help="LO frequency, Hz")
@@ -340,13 +332,9 @@ def main(argv=None) -> int:
     try:
         if args.corner:
             header = [corner_header(args.corner, os.path.join(args.workdir, f"header_{args.corner}.sp"))]
-            netlist = cell_files(args.cells)
-            workdir = args.workdir
+            bench = Bench(header, cell_files(args.cells), args.workdir, args.lo, args.f_if, msb=args.msb)
         else:
-            header = [_env("SIGNOFF_HEADER")]
-            netlist = [_env("SIGNOFF_NETLIST"), ANALOG]
-            workdir = _env("SIGNOFF_DIR")
-        bench = Bench(header, netlist, workdir, args.lo, args.f_if, msb=args.msb)
+            bench = signoff_bench(args.lo, args.f_if, msb=args.msb)
         out = estimate(bench)
     except (NoiseError, BlockError, ValueError, OSError) as e:
         print(f"kabir.noise: error: {e}", file=sys.stderr)

@@ -549,3 +549,25 @@ def test_garbled_patch_fails(tmp_path):
         crosscheck.make_case("bad", str(snap), str(bad), base=str(tmp_path))
     with pytest.raises(crosscheck.CrosscheckError, match="no such patch"):
         crosscheck.make_case("none", str(snap), str(tmp_path / "none.patch"), base=str(tmp_path))
+
+
+def test_signoff_bench_needs_signoffs_variables(tmp_path, monkeypatch):
+    """The command benches' Bench: an unset variable or a missing file is an error."""
+    from kabir.blocks import ANALOG, signoff_bench
+
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BlockError, match="SIGNOFF_HEADER is not set"):
+        signoff_bench(300e6, 15e6)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(BlockError, match="none.spice: no such file"):
+        signoff_bench(300e6, 15e6)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    b = signoff_bench(300e6, 15e6)
+    assert b.header == [str(header)] and b.netlist == [str(cells), ANALOG] and b.workdir == str(tmp_path)
