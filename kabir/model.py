@@ -431,16 +431,23 @@ def tap_vcm(det: dict) -> float:
     return float(np.mean([det["taps"][t].cm for t in TAPS]))
 
 
+def write_params(bench: Bench, net: Network, det: dict, enable: tuple, source: str, path: str) -> FrontEndFit:
+    """The parameter file at `path` from the block runs in bench.workdir (the measured
+    Network and its details, the edge run for vdd and L) and the enable start."""
+    fit = fit_frontend(net.frontend)
+    vdd = float(np.median(np.real(_vec(_read(bench, "blk_edges.raw"), "vdd", "edges run"))))
+    text = params_text(net, fit, tap_vcm(det), vdd, run_latency(bench), enable, source)
+    with open(path, "w") as f:
+        f.write(text)
+    return fit
+
+
 def model_sample(bench: Bench, net: Network, det: dict, enable: tuple, tones=MODEL_TONES, emf: float = 0.02,
                  source: str = "") -> tuple[dict, FrontEndFit]:
     """Parameter file from a measured Network and the enable start (t_en, tau_en), then
     the model's figures."""
-    fit = fit_frontend(net.frontend)
-    vdd = float(np.median(np.real(_vec(_read(bench, "blk_edges.raw"), "vdd", "edges run"))))
-    text = params_text(net, fit, tap_vcm(det), vdd, run_latency(bench), enable, source or bench.workdir)
     path = os.path.join(bench.workdir, "kabir_fold_model.params")
-    with open(path, "w") as f:
-        f.write(text)
+    fit = write_params(bench, net, det, enable, source or bench.workdir, path)
     k = window_periods(net.f_lo, net.f_if)
     extra = () if k == 1 else (f"+t_first={350e-9 + (k - 1) / net.f_if:.6g}", f"+t_tone={175e-9 + (k - 1) / net.f_if:.6g}")
     vecs = run_model(path, bench.workdir, net.f_lo, net.f_if, emf, tones, extra=extra)
@@ -495,15 +502,11 @@ def params_main(args) -> int:
         bench = Bench(headers[:1], netlist, folder, args.lo, args.f_if)
         net, det = measure_network(bench, rerun=False)
         enable = run_enable(bench, rerun=False)
-        fit = fit_frontend(net.frontend)
-        vdd = float(np.median(np.real(_vec(_read(bench, "blk_edges.raw"), "vdd", "edges run"))))
-        text = params_text(net, fit, tap_vcm(det), vdd, run_latency(bench), enable,
-                           args.source or f"the block runs in {os.path.relpath(folder, ROOT)}")
+        write_params(bench, net, det, enable, args.source or f"the block runs in {os.path.relpath(folder, ROOT)}",
+                     args.out)
     except (BlockError, ValueError, OSError) as e:
         print(f"kabir.model: error: {e}", file=sys.stderr)
         return 1
-    with open(args.out, "w") as f:
-        f.write(text)
     return 0
 
 

@@ -160,7 +160,6 @@ module npath_model #(
   real ht[NH], hu[NH];
   int hn;  // samples written
   real t_zc, t_rf, p_last;  // last rising zero crossing, RF period (0: unknown), last raw period
-  real clk_t, clk_T;  // for the clk5 check (kabir_fold_model)
 
   function automatic real u_at(real t);
     // EMF at time t by linear interpolation in the history (0 before it starts)

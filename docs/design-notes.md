@@ -522,6 +522,10 @@ runs of one corner and LO (kabir.model writes them); 1000 steps per LO period.
   sideband only; the fit refuses a D or E that is not positive. Fit within 4-7e-4,
   closed form on the fitted six-port within 0.003 dB of HRR3 and 0.002 dB of HRR7 on
   sample 1, D ~ 2 mS and E ~ 0.19 pF at the three LOs tried.
+  The committed parameter set of the tests and the logic bench (tests/cases/
+  model_tt.params) had been written before this fix, with the unbound D (reading the
+  code again found it); it is written again by the current fit (same block runs): the
+  model and the closed form on it still agree within 0.09 dB.
 
 ## Sequencer flow (flow/run.py)
 
