@@ -136,7 +136,8 @@ prints. In short:
   `docs/runs/iip3-attempts.md` (best -14.23 dBm, not landed: it costs ~4.6 dB of HRR3
   and leaves 0.31 dB of gain margin at ss_cold);
 - the CI run of 4ab1714 took 98.6 minutes, over the 90-minute budget; the two changes
-  since are expected to bring it to ~88 (`docs/ci-time.md`), not measured whole.
+  since are expected to bring it to ~88 (`docs/ci-time.md`); a run of 906f61a had not
+  ended when this was written, so the whole is not measured.
 
 The closed form is linear (the six-port front end solved by the conversion matrix):
 at tt it gives HRR3 43.5 dB where the -30 dBm transient gives 60.1 dB, because the

@@ -56,6 +56,15 @@ spans; the whole is not re-measured):
   minutes.
 
 Expected: 1.1 + 0.5 + 83.5 + ~3 = **~88 minutes** wall, within 90 with little margin.
+
+A second whole run, of 906f61a in a clean clone, started at 16:33:09 and had not ended
+when this was written (17:10): the set-up and the Python tests beside the drawn core's
+run (336 passed, 1 xfailed), `signoff/npath_core.toml` SIGNOFF OPEN (`hold_a`), and
+`signoff/kabir_fold.toml`'s rows from 16:34:29, 1.3 minutes after the start against 5.5
+in the run of 4ab1714; at 17:09, 35 minutes into the rows, its mixers, 16 mismatch
+samples (worst HRR3 35.93 dB closed form, 35.90 dB model, as before) and enables
+were where the earlier run's were at the same point. Its end, verdict and whole time
+are not known here.
 The CI platform's run of the last landing took 76.3 minutes where this machine's run
 of a513133 took 82.4.
 
