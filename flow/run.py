@@ -248,6 +248,17 @@ def figure_lines(drc, per_corner):
 
 # ---- running ---------------------------------------------------------------
 
+# A make that calls this script (`make -j2 check`) exports its job flags and jobserver
+# in these; the flow's Makefile, run under them, starts its stages in parallel and
+# stops on a stage file that no rule has made yet. The flow is a make of its own.
+PARENT_MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_env(environ):
+    """The environment for the flow's make: the caller's, less a parent make's flags."""
+    return {k: v for k, v in environ.items() if k not in PARENT_MAKE_VARS}
+
+
 def run_flow(flow_home, pdk_root):
     for kind in ("results", "logs", "reports", "objects"):
         shutil.rmtree(stage_dir(kind), ignore_errors=True)
@@ -261,7 +272,8 @@ def run_flow(flow_home, pdk_root):
     cmd = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={WORK_HOME}", f"SYNTH_NETLIST_FILES={verilog}", "NUM_CORES=1"]
     with open(log, "w") as out:
-        rc = subprocess.call(cmd, stdout=out, stderr=subprocess.STDOUT)
+        rc = subprocess.call(cmd, stdout=out, stderr=subprocess.STDOUT,
+                             env=flow_env(os.environ))
     if rc != 0:
         tail = read(log, "flow log").splitlines()[-15:]
         raise FlowError(f"the flow failed (make exit {rc}; {log}):\n  " + "\n  ".join(tail))

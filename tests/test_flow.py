@@ -175,3 +175,35 @@ def test_each_signoff_run_has_its_own_work_home():
     assert main == os.path.join("build", "flow", "main")
     assert a == os.path.join("build", "flow", "kabir_fold_spec_flow_tt")
     assert len({main, a, b}) == 3 and all(p.startswith("build/flow/") for p in (a, b))
+
+
+# ---- the flow's make: a make of its own ------------------------------------
+
+def test_flow_make_gets_no_parent_make_flags(tmp_path, monkeypatch):
+    # Under `make -j2 check` the caller's MAKEFLAGS carries -j2 and a jobserver; the
+    # flow's make, given them, ran its stages in parallel and stopped on a missing
+    # 2_1_floorplan.sdc. A stand-in make records what it got and fails, so that the
+    # failure's message is checked as well.
+    kit_lef = tmp_path / "pdk" / run.KIT_LEF
+    kit_lef.parent.mkdir(parents=True)
+    kit_lef.write_text(case("flow_cells.lef"))
+    netlist = tmp_path / "seq.spice"
+    netlist.write_text(case("flow_netlist.spice").replace("top", run.DESIGN))
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    seen = tmp_path / "seen.txt"
+    (bindir / "make").write_text(
+        "#!/bin/sh\n"
+        f"echo \"MAKEFLAGS=${{MAKEFLAGS-unset}} MAKELEVEL=${{MAKELEVEL-unset}} KEEP=$KEEP\" > {seen}\n"
+        "echo 'stand-in make: stopped'\nexit 2\n")
+    (bindir / "make").chmod(0o755)
+    monkeypatch.setenv("PATH", str(bindir) + os.pathsep + os.environ["PATH"])
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=fifo:/tmp/GMfifo1")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("KEEP", "kept")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(run, "WORK_HOME", str(tmp_path / "work"))
+    with pytest.raises(FlowError, match=r"make exit 2.*\n.*stand-in make: stopped"):
+        run.run_flow("/nonexistent-flow", str(tmp_path / "pdk"))
+    assert seen.read_text().split() == ["MAKEFLAGS=unset", "MAKELEVEL=unset", "KEEP=kept"]
+    assert os.environ["MAKEFLAGS"].startswith(" -j2")  # the caller's own is untouched

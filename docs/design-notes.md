@@ -545,6 +545,15 @@ runs of one corner and LO (kabir.model writes them); 1000 steps per LO period.
   0.1.4, with different pin capacitance ranges. Fix: the flow repairs and
   flow/run.py times with the kit's views (SLOW_LIB_FILES, FAST_LIB_FILES).
 
+- **The flow failed under CI's parallel make.** Once `.ci/run` ran the tests beside
+  signoff (`make -j2 check`), the flow's make inherited MAKEFLAGS (-j2 and the
+  jobserver) through signoff and flow/run.py, started its stages in parallel, and
+  stopped at once: "No rule to make target .../2_1_floorplan.sdc". The flow rows had
+  no figure and kabir_fold failed (CI run of 4a28bd6, and this machine's clean-clone
+  run of the same commit; `MAKEFLAGS=-j2 python3 flow/run.py` gives the same stop).
+  Fix: flow/run.py runs the flow's make without a parent make's MAKEFLAGS, MFLAGS,
+  MAKELEVEL and MAKEOVERRIDES (tests/test_flow.py, a stand-in make records them).
+
 ## Sequencer logic bench (model/logic_tb.sv, model/seq_reset_tb.sv, kabir/logic.py)
 
 - **Rings unloaded at time 0.** The first run counted one failure at 2.12 ns: ring A
