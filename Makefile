@@ -1,6 +1,6 @@
 # kabir-fold: build, run and test.
 #   make mixer   set up, then run the whole mixer at typical (the main job)
-#   make check   set up, then the tests: Python tests, build from source, signoff run
+#   make -j2 check   set up, then the tests: the Python tests beside the signoff runs
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk

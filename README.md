@@ -23,9 +23,8 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit 4ab1714 (2026-12-21; every transistor figure equal to the run of
-a513133's; the commits after it aim the tap-C fault at the model's row at typical, run
-the Python tests beside signoff, and change documents), its folder
+clone of commit bf34ea5 (2026-12-21; every figure equal to those of the run of
+4ab1714, and every transistor figure to those of the run of a513133), its folder
 build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the
@@ -78,7 +77,8 @@ at every one of 25 points (`make model-band`, `docs/runs/model-band.md`: HRR3
 corners); over 24 mismatch samples at tt within 0.25 dB (`make model-mismatch`,
 worst 35.79 dB). Logic bench: 0 failures in 37733 checks; reset test: 0 unknown
 outputs in 120 samples. The planted faults: the tap-C fault (kc = ka) takes the model's
-HRR3 to 32.8-34.1 dB (caught at every corner), the BIAS fault gives the logic bench 101
+HRR3 to 33.85 dB at tt, caught by `model_hrr3_tt` (32.8-34.1 dB over the five corners
+in the run of 4ab1714, when it aimed at `model_hrr3`), the BIAS fault gives the logic bench 101
 failures, the tap-B fault fails the B/A row, the layout fault lvs. The datasheet
 (`docs/datasheet.md`) gathers every row.
 
@@ -92,8 +92,7 @@ caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults che
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
 SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
 same-parity skew at the band's top edge, the model's agreement goal); CI exit 0 after
-98.6 minutes, over the 90-minute budget; with the fault's row and the tests' order
-changed since, ~88 minutes expected, not measured whole (`docs/ci-time.md`). Power-down at ff_hot is met
+76.5 minutes, within the 90-minute budget (`docs/ci-time.md`). Power-down at ff_hot is met
 since the LNA's supply header and the bias core's drain switch (6.16 uA; design
 notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.3 dBm, the falling-edge skew
 and the largest gap between phases at the slow corners.
@@ -135,9 +134,9 @@ prints. In short:
   CI for the time budget (`iip3_outside_ci`); trade attempts s1-s6 in
   `docs/runs/iip3-attempts.md` (best -14.23 dBm, not landed: it costs ~4.6 dB of HRR3
   and leaves 0.31 dB of gain margin at ss_cold);
-- the CI run of 4ab1714 took 98.6 minutes, over the 90-minute budget; the two changes
-  since are expected to bring it to ~88 (`docs/ci-time.md`); a run of 906f61a had not
-  ended when this was written, so the whole is not measured.
+- the specification's 30-minute aim for CI: the run takes 76.5 minutes on 8 cores,
+  within the 90-minute budget; its cost is the whole-circuit transients at five
+  corners (`docs/ci-time.md`).
 
 The closed form is linear (the six-port front end solved by the conversion matrix):
 at tt it gives HRR3 43.5 dB where the -30 dBm transient gives 60.1 dB, because the
@@ -158,9 +157,10 @@ sequencer's synthesis from source, the drawn core's layout, extraction and merge
 netlist):
 
     make mixer    # the main job: the whole mixer with its sequencer at typical
-    make check    # the tests: Python tests, build from source, then signoff run
+    make -j2 check    # the tests: build from source, then the Python tests beside signoff run
 
-`make check` is what CI runs (`.ci/run`). It needs the machine's `signoff` command, the
+`make -j2 check` is what CI runs (`.ci/run`, after building the set-up with `make -j4
+setup`). It needs the machine's `signoff` command, the
 project's sign-off tool: `signoff run signoff/npath_core.toml` judges the drawn core
 (DRC, LVS, extraction, its row) and `signoff run signoff/kabir_fold.toml` every row of
 the specification at every corner; the last line of each is its verdict. Only
