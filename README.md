@@ -23,8 +23,8 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit bf34ea5 (2026-12-21; every figure equal to those of the run of
-4ab1714, and every transistor figure to those of the run of a513133), its folder
+clone of commit bf34ea5 (2026-12-21; every figure in the tables below equal to that
+of the run of 4ab1714, and every transistor figure to that of the run of a513133), its folder
 build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the

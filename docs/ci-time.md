@@ -49,7 +49,8 @@ Earlier runs:
 
 | commit | where | wall (min) | end | what changed after it |
 |---|---|---|---|---|
-| a513133 | this machine / CI platform | 82.4 / 76.3 | exit 0 | the model, logic, flow and noise benches, two faults |
+| a513133 | this machine | 82.4 | exit 0 | documents, one shared window search; then the model, logic, flow and noise benches, two faults |
+| the landing after a513133 (its benches) | CI platform | 76.3 | passed | |
 | 4ab1714 | this machine, clean clone | 98.6 | exit 0, both SIGNOFF OPEN | tap-C fault on `model_hrr3_tt` (its five-corner row took 9.6 min of faults), tests beside signoff |
 | 4a28bd6 | CI platform | 79.3 | exit 2: kabir_fold SIGNOFF FAIL, the flow rows without a figure | flow/run.py's make without the parent's `-j2` (design notes, "Sequencer flow") |
 | 4a28bd6 | this machine, clean clone | stopped at 53 min | the same flow failure, seen in its run folder | as above |

@@ -544,7 +544,6 @@ runs of one corner and LO (kabir.model writes them); 1000 steps per LO period.
 - **Two Liberty revisions.** The ORFS platform's copies are 0.1.3 and the kit's are
   0.1.4, with different pin capacitance ranges. Fix: the flow repairs and
   flow/run.py times with the kit's views (SLOW_LIB_FILES, FAST_LIB_FILES).
-
 - **The flow failed under CI's parallel make.** Once `.ci/run` ran the tests beside
   signoff (`make -j2 check`), the flow's make inherited MAKEFLAGS (-j2 and the
   jobserver) through signoff and flow/run.py, started its stages in parallel, and
