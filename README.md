@@ -23,8 +23,8 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit bf34ea5 (2026-12-21; every figure in the tables below equal to that
-of the run of 4ab1714, and every transistor figure to that of the run of a513133), its folder
+clone of commit cf889c2 (2026-12-21; every figure in the tables below equal to that
+of the runs of bf34ea5 and 4ab1714, and every transistor figure to that of the run of a513133), its folder
 build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the
@@ -92,7 +92,7 @@ caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults che
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
 SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
 same-parity skew at the band's top edge, the model's agreement goal); CI exit 0 after
-76.5 minutes, within the 90-minute budget (`docs/ci-time.md`). Power-down at ff_hot is met
+73.8 minutes, within the 90-minute budget (`docs/ci-time.md`). Power-down at ff_hot is met
 since the LNA's supply header and the bias core's drain switch (6.16 uA; design
 notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.3 dBm, the falling-edge skew
 and the largest gap between phases at the slow corners.
@@ -134,7 +134,7 @@ prints. In short:
   CI for the time budget (`iip3_outside_ci`); trade attempts s1-s6 in
   `docs/runs/iip3-attempts.md` (best -14.23 dBm, not landed: it costs ~4.6 dB of HRR3
   and leaves 0.31 dB of gain margin at ss_cold);
-- the specification's 30-minute aim for CI: the run takes 76.5 minutes on 8 cores,
+- the specification's 30-minute aim for CI: the run takes 73.8 minutes on 8 cores,
   within the 90-minute budget; its cost is the whole-circuit transients at five
   corners (`docs/ci-time.md`).
 

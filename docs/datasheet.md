@@ -48,8 +48,8 @@ rf_in there is the 50 ohm source's EMF).
 ## Results
 
 LO 300 MHz, IF 15 MHz, -30 dBm available, trims 1000, worst of the five paths.
-Transistor figures: one run of `.ci/run` on a clean clone of commit bf34ea5
-(docs/ci-time.md; every figure equal to that of the run of 4ab1714, and every
+Transistor figures: one run of `.ci/run` on a clean clone of commit cf889c2
+(docs/ci-time.md; every figure equal to that of the runs of bf34ea5 and 4ab1714, and every
 transistor figure to that of the run of a513133; the
 power-down figures at ss_cold, ss_hot and ff_cold, in brackets, and IIP3 from the run of
 a513133, whose cells are these). Model figures: the model bench (`model`) of the same run, at each corner from that

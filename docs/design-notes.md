@@ -24,7 +24,7 @@ form), the schematic or an extracted layout.
   model's HRR3 at typical alone (2.95 minutes measured with `--only faults` in that
   clone); the tests run beside signoff (`make -j2 check`); the iip3 bench (31 CPU-min)
   and three powerdown corners had already left CI. Measured after the flow's fix
-  ("Sequencer flow"): 76.5 minutes, the run of bf34ea5 in a clean clone.
+  ("Sequencer flow"): 76.5 minutes, the run of bf34ea5 in a clean clone (73.8, cf889c2).
 - **CI over its 90-minute budget.** The CI run of 828f54d took 98.6 minutes and the
   landing run 100.8 (docs/ci-time.md). Causes and fixes, each measured: the enable
   bench ran to 480 ns where its envelope is flat from ~250 ns (cut at 360 ns, the
