@@ -13,10 +13,12 @@ export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/kabir_fold.toml
 
-.PHONY: all setup deps seq layout model tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran model-band model-mismatch flow logic iip3 clean
+.PHONY: all setup deps seq layout model tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran model-band model-mismatch flow logic iip3 levels levels-mixer levels-frontend levels-iip3 clean
 all: seq
 
-# Python packages the project imports (pinned in requirements.txt).
+# Python packages the project imports (pinned in requirements.txt). Every rule that runs
+# the project's Python waits for them (order-only `| build/.deps`), so that `make -j`
+# never starts a script beside the install that it needs [R22].
 deps: build/.deps
 build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -24,22 +26,22 @@ build/.deps: requirements.txt
 
 # The sequencer: SystemVerilog -> kit standard cells (Yosys) -> transistor-level SPICE.
 seq: build/seq/seq.spice
-build/seq/seq.spice: rtl/seq.sv synth/seq.tcl tools/netlist_spice.py
+build/seq/seq.spice: rtl/seq.sv synth/seq.tcl tools/netlist_spice.py | build/.deps
 	yosys -q -c synth/seq.tcl
 	$(PYTHON) tools/netlist_spice.py build/seq/seq.json $@
 
 # The sequencer through the kit's stock OpenROAD flow (flow/README.md): its simulated
 # gate netlist placed, routed and timed at the slow and fast corners (build/flow/main).
-flow: seq
+flow: seq | build/.deps
 	$(PYTHON) flow/run.py
 
 # The drawn core: layout/npath_core.py writes the GDS from the kit's PCells; signoff
 # extracts it (Magic, capacitance only; extracted="" gives Magic's own netlist) and
 # tools/merge_fingers.py merges each device's fingers into the netlist signoff simulates.
 layout: deps build/extracted/npath_core_merged.spice
-build/layout/npath_core.gds: layout/npath_core.py
+build/layout/npath_core.gds: layout/npath_core.py | build/.deps
 	$(PYTHON) layout/npath_core.py
-build/extracted/npath_core_merged.spice: build/layout/npath_core.gds cells/npath_core.spice tools/merge_fingers.py
+build/extracted/npath_core_merged.spice: build/layout/npath_core.gds cells/npath_core.spice tools/merge_fingers.py | build/.deps
 	signoff extract signoff/npath_core.toml npath_core -D extracted=
 	$(PYTHON) tools/merge_fingers.py build/extracted/npath_core.spice $@
 
@@ -120,7 +122,7 @@ MM_CELLS := build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice
 mismatch-tran: deps model $(MM_CELLS)
 	$(PYTHON) -m kabir.mismatch --tran --corner $(MM_CORNER) --seeds $(MM_SEEDS) --cells $(MM_CELLS) \
 	  --workdir build/mismatch-tran --jobs $(MM_JOBS) --record docs/runs/mismatch-tran.md
-$(MM_CELLS): build/extracted/npath_core_merged.spice cells/bias.spice cells/lna.spice cells/taps.spice cells/phasegen.spice
+$(MM_CELLS): build/extracted/npath_core_merged.spice cells/bias.spice cells/lna.spice cells/taps.spice cells/phasegen.spice | build/.deps
 	signoff sim $(CONFIG) mismatch --corner tt --samples 2 -j 2 --out build/mismatch-tran/signoff
 
 # The model over the band (LO 170-350 MHz at every corner) and over mismatch samples
@@ -136,12 +138,25 @@ model-mismatch: setup
 	$(PYTHON) -m kabir.model --mismatch --corners tt --los 300e6 --seeds $(MODEL_SEEDS) --jobs $(SWEEP_JOBS) \
 	  --workdir build/model-mismatch --record docs/runs/model-mismatch.md
 
-# In-band IIP3 at tt (the stretch row iip3; its bench is not in CI's configuration for
-# the run's time budget): the configuration plus the iip3 bench, one run (~31 CPU-min).
+# In-band IIP3 at tt (the stretch row iip3, two tones at -34 dBm each; ~31 CPU-min).
 iip3: setup
-	@mkdir -p build/dev
-	printf 'include = "signoff/kabir_fold.toml"\n[[bench]]\nname = "iip3"\ndeck = "benches/iip3.sp"\npost = "python3 -m kabir.post iip3"\nminutes = 120\n' > build/dev/iip3.toml
-	signoff sim build/dev/iip3.toml iip3 --corner tt --out build/signoff/iip3
+	signoff sim $(CONFIG) iip3 --corner tt --out build/signoff/iip3
+
+# The rejection and gain against the input level [R23, R29] (record docs/runs/levels.md,
+# tools/levels.py): the whole mixer at tt at -50, -30, -25 and -20 dBm and at ss_hot at
+# -25 dBm (40-65 CPU-min a run), the frontend bench at every corner (~2 each), the iip3
+# bench at tt at -34 and -30 dBm per tone (~31 each). `make -j3 levels` runs the three
+# groups side by side; LEVELS_JOBS runs of a group at a time, one ngspice each.
+LEVELS_JOBS ?= 4
+levels-mixer: setup
+	signoff sim $(CONFIG) mixer --corner tt --at emf=0.002,0.02,0.0356,0.0632 -j $(LEVELS_JOBS) --out build/levels/mixer_tt
+	signoff sim $(CONFIG) mixer --corner ss_hot --at emf=0.0356 --out build/levels/mixer_ss_hot
+levels-frontend: setup
+	signoff sim $(CONFIG) frontend --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(LEVELS_JOBS) --out build/levels/frontend
+levels-iip3: setup
+	signoff sim $(CONFIG) iip3 --corner tt --at emf=0.0126,0.02 -j 2 --out build/levels/iip3
+levels: levels-mixer levels-frontend levels-iip3 | build/.deps
+	$(PYTHON) tools/levels.py --dir build/levels --record docs/runs/levels.md
 
 clean:
 	rm -rf build

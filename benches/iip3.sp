@@ -1,16 +1,20 @@
 * iip3: in-band IIP3 from two tones near LO+IF (stretch row), whole circuit
 *
-* Two equal tones at LO+15 MHz and LO+22.5 MHz, each -25 dBm available from the
-* 50 ohm source (EMF 35.6 mV peak each), through the 100 pF board DC block, at LO
-* 300 MHz. kabir.post iip3 takes one 133.3 ns period of the 7.5 MHz spacing, 100 ns
-* after the phases start, and extrapolates IIP3 from the fundamental and the larger
+* Two equal tones at LO+15 MHz and LO+22.5 MHz, each -34 dBm available from the
+* 50 ohm source (EMF 12.62 mV peak each), through the 100 pF board DC block, at LO
+* 300 MHz. -34 dBm per tone, where IM3 rises 3:1: between -34 and -30 dBm per tone IM3
+* rises 2.86-2.91 dB per dB on every path (docs/runs/levels.md); at -25 dBm one tone alone
+* compresses tap B by 1.0 dB (frontend bench, tt). kabir.post takes the level from
+* $SIGNOFF_EMF where signoff sweeps emf (`make levels`), else this deck's
+* (kabir.post.IIP3_EMF: change both). It takes one 133.3 ns period of the 7.5 MHz
+* spacing, 100 ns after the phases start, and extrapolates IIP3 from the fundamental and the larger
 * third-order product (2f1-f2 or 2f2-f1), worst path.
 
 * The levels above the leaves (signoff supplies the leaves).
 .include cells/kabir_fold_analog.spice
 .include cells/kabir_fold.spice
 
-.param flo=300e6 f1=15e6 f2=22.5e6 emf=0.0356
+.param flo=300e6 f1=15e6 f2=22.5e6 emf=0.012619
 
 * Supply (bench): ramped from 0 over 1 ns, so that the operating point is the
 * unpowered circuit (the TSPC rings have no static operating point to solve for).

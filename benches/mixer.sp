@@ -5,7 +5,12 @@
 * 7LO+IF. The node `tone` carries the harmonic index of the tone applied (1, 3, 7);
 * kabir.post finds the phase start on ph0 and takes one coherent IF period 100 ns after
 * the phases start or the tone changes. Figures (kabir.post mixer): phase_err_deg,
-* cg_db, hrr3_db, hrr7_db, pdc_mw.
+* cg_db, hrr3_db, hrr7_db, pdc_mw, and settle_ns: the start is the enable (both clocks
+* running, the LO+IF tone on from t = 0), so this run also gives the enable row: from en
+* rising to the five-path envelope's last entry into +-1 dB of its final value, the
+* final value its mean over the last 20 ns of the LO+IF tone (330-350 ns).
+* emf and flo may be swept (signoff's `at`); the post reads them back from SIGNOFF_EMF
+* and SIGNOFF_FLO.
 * Baseband pins carry the next stage, 0.5 pF each to ground. Trims: code 1000.
 
 * The levels above the leaves (signoff supplies the leaves).
@@ -63,10 +68,10 @@ Cready ready 0 10f
 .options method=gear reltol=1e-3 klu
 .control
 save v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n)
-+ v(xdut.xana.ph0) v(tone) v(vdd) vdd#branch
++ v(xdut.xana.ph0) v(tone) v(en) v(vdd) vdd#branch
 tran 50p 700n 0 50p
 let ph0 = v(xdut.xana.ph0)
 let idd = -vdd#branch
-write mixer.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(tone) v(vdd) idd
+write mixer.raw v(bb0p) v(bb0n) v(bb1p) v(bb1n) v(bb2p) v(bb2n) v(bb3p) v(bb3n) v(bb4p) v(bb4n) ph0 v(tone) v(en) v(vdd) idd
 .endc
 .end

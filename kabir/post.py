@@ -1,20 +1,23 @@
 """Bench post-processors: figures from the benches' raw files.
 
     python3 -m kabir.post mixer  [--lo 300e6] [--if 15e6] [--emf 0.02] [--raw FILE]
-    python3 -m kabir.post enable [--lo 300e6] [--raw FILE]
     python3 -m kabir.post late_clk5 [--lo 300e6] [--if 15e6] [--raw FILE]
-    python3 -m kabir.post iip3   [--lo 300e6] [--f1 15e6] [--f2 22.5e6] [--pin-dbm -25] [--raw FILE]
+    python3 -m kabir.post iip3   [--lo 300e6] [--f1 15e6] [--f2 22.5e6] [--pin-dbm -34] [--raw FILE]
+    python3 -m kabir.post frontend [--frf 315e6] [--dir FOLDER]
 
-The raw file defaults to $SIGNOFF_DIR/<bench>.raw. Figures are printed one per
+The raw file defaults to $SIGNOFF_DIR/<bench>.raw. Where signoff sweeps a deck's
+parameter (a row's `at`, or `signoff sim --at`), it sets SIGNOFF_<NAME>: the defaults of
+--emf and --lo are then $SIGNOFF_EMF and $SIGNOFF_FLO (the decks' .param emf and flo),
+so that a figure is measured at the level and LO the deck ran at. Figures are printed one per
 line as ``name = number``, with information lines (worst path indices) in the
 same form. Any failure (missing or garbled raw file, missing vector, window off
 the data, wrong LO period) prints a message on stderr, no figure, and exits 1.
 
 Vectors (lower case, bare or as v(name)):
-  mixer.raw : time, bb0p..bb4n, ph0, tone, vdd, idd
-  enable.raw: time, en, bb0p..bb4n, vdd
+  mixer.raw : time, en, bb0p..bb4n, ph0, tone, vdd, idd
   late_clk5.raw: time, clk5, bb0p..bb4n, vdd
   iip3.raw  : time, bb0p..bb4n, ph0, vdd
+  frontend_0.002.raw, frontend_0.02.raw, frontend_0.0356.raw: time, lp ln ap an bp bn cp cn
 """
 
 from __future__ import annotations
@@ -139,12 +142,14 @@ def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, flo
         raise PostError(str(e)) from None
     if not p > 0:
         raise PostError(f"supply power {p:g} W is not positive: idd must be the current into the IP")
+    settle, _, _ = mixer_settle(vecs, lo)
     return [
         ("phase_err_deg", perr),
         ("cg_db", cg),
         ("hrr3_db", h3),
         ("hrr7_db", h7),
         ("pdc_mw", p * 1e3),
+        ("settle_ns", settle * 1e9),
         ("worst_path_phase", k_perr),
         ("worst_path_cg", k_cg),
         ("worst_path_hrr3", k_h3),
@@ -152,9 +157,16 @@ def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, flo
     ]
 
 
-def _settle(vecs: dict, start: str, lo: float, tol_db: float, final_window: float):
+def _settle(vecs: dict, start: str, lo: float, tol_db: float, final_window: float, t_end: float | None = None):
     """(settle, t_start, final envelope): from `start` rising through vdd/2 to the
-    five-path envelope's last entry into +-tol_db of its final value."""
+    five-path envelope's last entry into +-tol_db of its final value, the final value
+    the envelope's mean over the last `final_window` of the data (of the data up to
+    t_end, where given)."""
+    if t_end is not None:
+        keep = vector(vecs, "time") <= t_end
+        if np.count_nonzero(keep) < 2:
+            raise PostError(f"no data before {t_end:.6g} s")
+        vecs = {k: np.asarray(v)[keep] for k, v in vecs.items()}
     t = vector(vecs, "time")
     vdd = supply(vecs)
     try:
@@ -167,10 +179,20 @@ def _settle(vecs: dict, start: str, lo: float, tol_db: float, final_window: floa
     return settle, t_start, final
 
 
-def enable(vecs: dict, lo: float, tol_db: float = 1.0, final_window: float = 20e-9):
-    """settle_ns: from en rising through vdd/2 to the envelope's last entry into +-1 dB."""
-    settle, t_en, final = _settle(vecs, "en", lo, tol_db, final_window)
-    return [("settle_ns", settle * 1e9), ("t_en_ns", t_en * 1e9), ("final_envelope_mv", final * 1e3)]
+def mixer_settle(vecs: dict, lo: float, tol_db: float = 1.0, final_window: float = 20e-9):
+    """Enable to 1 dB from the mixer run, whose start is the enable: (settle, t_en, final)
+    from en rising through vdd/2 to the five-path envelope's last entry into +-1 dB of
+    its final value, the final value its mean over the last 20 ns of the first tone
+    (LO+IF), before the tone marker leaves it."""
+    t = vector(vecs, "time")
+    tone = vector(vecs, "tone")
+    on = np.abs(tone - TONES[0]) <= 0.5
+    if not np.any(on):
+        raise PostError(f"tone marker never reaches {TONES[0]}")
+    first = int(np.argmax(on))
+    off = np.nonzero(~on[first:])[0]
+    t_end = float(t[first + off[0] - 1]) if off.size else float(t[-1])
+    return _settle(vecs, "en", lo, tol_db, final_window, t_end)
 
 
 def late_clk5(vecs: dict, lo: float, f_if: float, tol_db: float = 1.0, final_window: float = 20e-9):
@@ -216,26 +238,123 @@ def iip3(vecs: dict, lo: float, f1: float, f2: float, pin_dbm: float):
     return [("iip3_dbm", float(per_path[k])), ("worst_path_iip3", k), ("im3_dbc", float(dbc[k]))]
 
 
+FRONT_LEVELS = ((50, 0.002), (30, 0.02), (25, 0.0356))  # (-dBm tag, EMF V peak): the reference first
+FRONT_SETTLE = 36.5e-9  # the coupling networks settle (time constants <= 10 ns)
+FRONT_PERIODS = 20  # the window: 20 periods of the tone
+TAPS = "abc"
+SIDES = {"a": ("ap", "an"), "b": ("bp", "bn"), "c": ("cp", "cn"), "lna": ("lp", "ln")}
+
+
+def frontend_level(vecs: dict, frf: float, emf: float) -> dict:
+    """One level of the frontend bench: {tap: (gain (V/V, EMF to differential output),
+    side swing (V peak, the larger side), common mode (V))} from the window of
+    FRONT_PERIODS periods of frf after FRONT_SETTLE."""
+    t = vector(vecs, "time")
+    period = FRONT_PERIODS / frf
+    out = {}
+    for x, (pos, neg) in SIDES.items():
+        vp, vn = vector(vecs, pos), vector(vecs, neg)
+        try:
+            d = m.tone_bin(t, vp - vn, FRONT_SETTLE, period, FRONT_PERIODS)
+            sp = m.tone_bin(t, vp, FRONT_SETTLE, period, FRONT_PERIODS)
+            sn = m.tone_bin(t, vn, FRONT_SETTLE, period, FRONT_PERIODS)
+            cm = m.window_mean(t, (vp + vn) / 2, FRONT_SETTLE, period)
+        except ValueError as e:
+            raise PostError(str(e)) from None
+        if not abs(d) > 0:
+            raise PostError(f"{pos} - {neg} has no output at {frf:g} Hz")
+        out[x] = (abs(d) / emf, max(abs(sp), abs(sn)), cm)
+    return out
+
+
+def farthest_from_zero(values: dict) -> tuple[str, float]:
+    """(key, value) of the value with the largest magnitude (signed)."""
+    key = max(values, key=lambda k: abs(values[k]))
+    return key, values[key]
+
+
+def frontend(levels: dict, frf: float) -> list[tuple[str, float]]:
+    """Figures of the frontend bench from {tag: its raw vectors} (tags 50, 30, 25)."""
+    res = {tag: frontend_level(levels[tag], frf, emf) for tag, emf in FRONT_LEVELS}
+    figs = []
+    ref = res[FRONT_LEVELS[0][0]]
+    for x in SIDES:
+        figs.append((f"gain_{x}_db", 20 * math.log10(ref[x][0])))
+    for tag, _ in FRONT_LEVELS[1:]:
+        figs.append((f"comp{tag}_lna_db", 20 * math.log10(res[tag]["lna"][0] / ref["lna"][0])))
+        comp = {x: 20 * math.log10(res[tag][x][0] / ref[x][0]) for x in TAPS}
+        for x in TAPS:
+            figs.append((f"comp{tag}_{x}_db", comp[x]))
+            figs.append((f"swing{tag}_{x}_mv", res[tag][x][1] * 1e3))
+        worst, value = farthest_from_zero(comp)
+        figs.append((f"comp{tag}_db", value))
+        figs.append((f"worst_tap_comp{tag}", TAPS.index(worst)))
+    for x in TAPS:
+        cm = res[FRONT_LEVELS[1][0]][x][2]
+        if not cm > 0:
+            raise PostError(f"tap {x}'s output common mode {cm:g} V is not positive")
+        figs.append((f"vr_{x}_v", cm))
+        figs.append((f"headroom30_{x}", res[FRONT_LEVELS[1][0]][x][1] / cm))
+    return figs
+
+
+def _env_float(name: str, default: float) -> float:
+    """$name as a number where it is set (a swept .param), else the default; a value that
+    is not a positive number is an error, never a silent default."""
+    text = os.environ.get(name)
+    if text is None or text.strip() == "":
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise PostError(f"${name} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise PostError(f"${name} = {text!r} is not a positive number")
+    return value
+
+
+R_SOURCE = 50.0  # ohm
+# The decks' own EMFs (V peak), where signoff does not sweep them: benches/mixer.sp's emf
+# (-30 dBm available from 50 ohm) and benches/iip3.sp's emf per tone (-34 dBm, where IM3
+# rises 3:1); tests/test_post.py reads both decks and checks these.
+MIXER_EMF = 0.02
+IIP3_EMF = 0.012619
+
+
+def _pin_dbm(emf: float) -> float:
+    """Available power (dBm) from a 50 ohm source of peak EMF `emf`: emf^2 / (8 R)."""
+    return 10 * math.log10(emf ** 2 / (8 * R_SOURCE) / 1e-3)
+
+
 def _parser():
     ap = argparse.ArgumentParser(prog="python3 -m kabir.post", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="bench", required=True)
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/<bench>.raw)")
-    common.add_argument("--lo", type=float, default=300e6, help="LO frequency, Hz")
+    common.add_argument("--lo", type=float, default=_env_float("SIGNOFF_FLO", 300e6), help="LO frequency, Hz (default $SIGNOFF_FLO, else 300e6)")
     p = sub.add_parser("mixer", parents=[common], help="phase error, conversion gain, HRR3, HRR7, power")
     p.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
-    p.add_argument("--emf", type=float, default=0.02, help="source EMF, V peak")
-    sub.add_parser("enable", parents=[common], help="enable to baseband within 1 dB")
+    p.add_argument("--emf", type=float, default=_env_float("SIGNOFF_EMF", MIXER_EMF), help="source EMF, V peak (default $SIGNOFF_EMF, else the deck's 0.02)")
     p = sub.add_parser("late_clk5", parents=[common], help="settle from clk5's first edge, phase error")
     p.add_argument("--if", dest="f_if", type=float, default=15e6, help="IF, Hz")
     p = sub.add_parser("iip3", parents=[common], help="in-band IIP3 from two tones")
     p.add_argument("--f1", type=float, default=15e6, help="first tone offset from LO, Hz")
     p.add_argument("--f2", type=float, default=22.5e6, help="second tone offset from LO, Hz")
-    p.add_argument("--pin-dbm", type=float, default=-25.0, help="available power per tone, dBm")
+    p.add_argument("--pin-dbm", type=float, default=_pin_dbm(_env_float("SIGNOFF_EMF", IIP3_EMF)),
+                   help="available power per tone, dBm (default from $SIGNOFF_EMF, else the deck's -34)")
+    p = sub.add_parser("frontend", help="each tap's swing and compression at LO+IF")
+    p.add_argument("--frf", type=float, default=315e6, help="the tone, Hz (LO+IF)")
+    p.add_argument("--dir", help="folder of frontend_EMF.raw (default $SIGNOFF_DIR)")
     return ap
 
 
 def run(args) -> list[tuple[str, float]]:
+    if args.bench == "frontend":
+        folder = args.dir or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set and no --dir given")
+        levels = {tag: read_raw(os.path.join(folder, f"frontend_{emf:g}.raw")) for tag, emf in FRONT_LEVELS}
+        return _finite(frontend(levels, args.frf))
     path = args.raw
     if path is None:
         run_dir = os.environ.get("SIGNOFF_DIR")
@@ -245,12 +364,14 @@ def run(args) -> list[tuple[str, float]]:
     vecs = read_raw(path)
     if args.bench == "mixer":
         figures = mixer(vecs, args.lo, args.f_if, args.emf)
-    elif args.bench == "enable":
-        figures = enable(vecs, args.lo)
     elif args.bench == "late_clk5":
         figures = late_clk5(vecs, args.lo, args.f_if)
     else:
         figures = iip3(vecs, args.lo, args.f1, args.f2, args.pin_dbm)
+    return _finite(figures)
+
+
+def _finite(figures):
     for name, value in figures:
         if not math.isfinite(value):
             raise PostError(f"{name} is not finite ({value})")
@@ -258,7 +379,12 @@ def run(args) -> list[tuple[str, float]]:
 
 
 def main(argv=None) -> int:
-    args = _parser().parse_args(argv)
+    try:
+        parser = _parser()
+    except PostError as e:
+        print(f"kabir.post: error: {e}", file=sys.stderr)
+        return 1
+    args = parser.parse_args(argv)
     try:
         figures = run(args)
     except (PostError, RawError, ValueError, KeyError) as e:

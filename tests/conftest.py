@@ -69,13 +69,18 @@ def mixer_case(
     t7=400e-9,
     t_end=600e-9,
     idd=0.01,
+    t_en=5e-9,
+    delay=None,
+    tau=8e-9,
 ):
     """mixer.raw vectors with known figures.
 
-    The tone marker is 0 before t1 (if t1 > 0), then 1, 3 and 7 from t1, t3, t7.
-    Path k's baseband is zero before the phases start (t_ph) and before t1, then
-    A_k(n) cos(2 pi IF t + phi_k(n)) with phi_k(1) = 72k + phase_err_k and
-    phi_k(n) = n 72k for n = 3, 7, and A_k(n) = A_k(1) / 10**(HRRn_k / 20).
+    en rises at t_en. The tone marker is 0 before t1 (if t1 > 0), then 1, 3 and 7 from
+    t1, t3, t7. Path k's baseband is zero before the phases start (t_ph) and before t1,
+    then A_k(n) cos(2 pi IF t + phi_k(n)) with phi_k(1) = 72k + phase_err_k and
+    phi_k(n) = n 72k for n = 3, 7, and A_k(n) = A_k(1) / 10**(HRRn_k / 20). Where delay
+    is given, the LO+IF tone grows as 1 - exp(-(t - t_en - delay) / tau), so settle_ns is known: delay + tau ln(1 / (1 - 10**(-1/20))) and half
+    a sample (en's crossing); otherwise the tones step on at t_ph.
     Returns (vectors, expected figures).
     """
     t = grid(t_end)
@@ -87,8 +92,12 @@ def mixer_case(
         for k in range(5):
             a = amp1[k] if hrr is None else amp1[k] / 10 ** (hrr[k] / 20)
             ph = 10.0 + n * 72.0 * k + (phase_err[k] if n == 1 else 0.0)
-            vk[k][sel] = a * np.cos(2 * np.pi * IF * t[sel] + np.radians(ph))
+            grow = 1.0
+            if n == 1 and delay is not None:
+                grow = 1 - np.exp(-np.clip(t[sel] - t_en - delay, 0, None) / tau)
+            vk[k][sel] = a * grow * np.cos(2 * np.pi * IF * t[sel] + np.radians(ph))
     vec = {"time": t}
+    vec["en"] = np.where(t >= t_en, VDD, 0.0)
     add_paths(vec, vk)
     vec["v(ph0)"] = ph0_wave(t, t_ph)
     vec["tone"] = tone
@@ -105,28 +114,10 @@ def mixer_case(
         "worst_path_phase": int(np.argmax(np.abs(phase_err))),
         "pdc_mw": VDD * idd * 1e3,
     }
+    if delay is not None:
+        half = 0.5 * (t[1] - t[0])
+        expect["settle_ns"] = (delay + tau * np.log(1 / (1 - 10 ** (-1 / 20))) + half) * 1e9
     return vec, expect
-
-
-def enable_case(t_en=50e-9, delay=30e-9, tau=20e-9, amp=0.1, t_end=400e-9, ripple=0.002):
-    """enable.raw vectors: the path tones grow as amp (1 - exp(-(t - t_en - delay)/tau)),
-    plus LO-rate ripple. Settles to -1 dB at t_en + delay + tau ln(1 / (1 - 10**(-1/20)))."""
-    t = grid(t_end)
-    x = np.clip(t - t_en - delay, 0, None)
-    env = amp * (1 - np.exp(-x / tau))
-    vk = [
-        env * np.cos(2 * np.pi * IF * t + np.radians(72 * k))
-        + ripple * np.cos(2 * np.pi * LO * t + np.radians(36 * k))
-        for k in range(5)
-    ]
-    vec = {"time": t}
-    add_paths(vec, vk)
-    vec["en"] = np.where(t >= t_en, VDD, 0.0)
-    vec["vdd"] = np.full_like(t, VDD)
-    settle = delay + tau * np.log(1 / (1 - 10 ** (-1 / 20)))
-    # en rises over one sample ending at t_en: its vdd/2 crossing is half a sample early.
-    half = 0.5 * (t[1] - t[0])
-    return vec, {"settle_ns": (settle + half) * 1e9}
 
 
 def iip3_case(a1=(0.2, 0.21, 0.19, 0.2, 0.205), im_lo=(2e-3, 1e-3, 1.5e-3, 1e-3, 1e-3),

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, IF, LO, VDD, add_paths, enable_case, grid, iip3_case, mixer_case
+from conftest import CASES, IF, LO, VDD, add_paths, grid, iip3_case, mixer_case
 from kabir import post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -98,7 +98,7 @@ def test_missing_raw(capsys, tmp_path):
 
 
 def test_garbled_raw(capsys):
-    _fails(capsys, ["enable", "--raw", os.path.join(CASES, "garbled_header.txt")], "not a number")
+    _fails(capsys, ["mixer", "--raw", os.path.join(CASES, "garbled_header.txt")], "not a number")
 
 
 def test_missing_vector(write_case, capsys):
@@ -139,26 +139,98 @@ def test_negative_supply_current(write_case, capsys):
     _fails(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))], "not positive")
 
 
-# --- enable ---------------------------------------------------------------------
+# --- enable to 1 dB, from the mixer run ------------------------------------------
 
-@pytest.mark.parametrize("delay, tau", [(30e-9, 20e-9), (120e-9, 8e-9)])
-def test_enable_known(write_case, capsys, delay, tau):
-    vec, expect = enable_case(delay=delay, tau=tau)
-    rc, figs, _, err = _run(capsys, ["enable", "--raw", str(write_case("enable.raw", vec))])
+@pytest.mark.parametrize("delay, tau, t_ph, t3, t7, t_end", [
+    (30e-9, 8e-9, 10e-9, 200e-9, 400e-9, 600e-9),
+    (160e-9, 5e-9, 150e-9, 350e-9, 525e-9, 700e-9),
+])
+def test_mixer_settle_known(write_case, capsys, delay, tau, t_ph, t3, t7, t_end):
+    """settle_ns from en rising to the envelope's last entry into +-1 dB of its final value,
+    the final value over the last 20 ns of the LO+IF tone: the 3LO+IF tone that follows is
+    ~40 dB smaller, so a final window that ran past the tone change would read it."""
+    vec, expect = mixer_case(amp1=(0.1,) * 5, phase_err=(0.0,) * 5, delay=delay, tau=tau, t_ph=t_ph, t3=t3,
+                             t7=t7, t_end=t_end)
+    rc, figs, _, err = _run(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))])
     assert rc == 0, err
-    _check(figs, expect)
-    assert figs["final_envelope_mv"] == pytest.approx(2.5 * 100, rel=1e-3)
+    _check(figs, {k: v for k, v in expect.items() if not k.startswith("worst_path")})
 
 
-def test_enable_never_enabled(write_case, capsys):
-    vec, _ = enable_case()
+def test_mixer_settle_final_value_before_the_tone_changes(write_case):
+    """The final value is the LO+IF tone's: 2.5 times the paths' amplitude (the envelope of
+    five tones at 72-degree steps), not the next tone's."""
+    amp1 = (0.1,) * 5
+    vec, _ = mixer_case(amp1=amp1, delay=30e-9, tau=8e-9, phase_err=(0.0,) * 5)
+    from kabir.raw import read_raw
+    settle, t_en, final = post.mixer_settle(read_raw(str(write_case("m.raw", vec))), LO)
+    assert final == pytest.approx(2.5 * 0.1, rel=2e-3)
+    assert t_en == pytest.approx(5e-9, abs=0.1e-9)
+
+
+def test_mixer_settle_never_enabled(write_case, capsys):
+    vec, _ = mixer_case(delay=30e-9)
     vec["en"] = np.zeros_like(vec["time"])
-    _fails(capsys, ["enable", "--raw", str(write_case("e.raw", vec))], "no rising crossing")
+    _fails(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))], "no rising crossing")
 
 
-def test_enable_not_settled(write_case, capsys):
-    vec, _ = enable_case(delay=320e-9, tau=30e-9)  # starts rising inside the final 20 ns
-    _fails(capsys, ["enable", "--raw", str(write_case("e.raw", vec))], "band")
+def test_mixer_settle_not_settled(write_case, capsys):
+    """Still growing in the last 20 ns of the LO+IF tone (but settled by its HRR window)."""
+    vec, _ = mixer_case(delay=30e-9, t3=200e-9)
+    grow = (vec["time"] > 185e-9) & (vec["tone"] == 1)
+    for k in range(5):
+        for side in "pn":
+            cm = 0.35
+            vec[f"bb{k}{side}"] = np.where(grow, cm + (vec[f"bb{k}{side}"] - cm) * 1.5, vec[f"bb{k}{side}"])
+    _fails(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))], "band")
+
+
+def test_mixer_settle_missing_en(write_case, capsys):
+    vec, _ = mixer_case()
+    del vec["en"]
+    _fails(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))], "missing vector 'en'")
+
+
+def test_mixer_settle_tone_never_first(write_case, capsys):
+    vec, _ = mixer_case()
+    vec["tone"] = np.maximum(vec["tone"], 3.0)  # the LO+IF tone never applied
+    _fails(capsys, ["mixer", "--raw", str(write_case("m.raw", vec))], "never reaches 1")
+
+
+# --- levels and LO from signoff's sweep -------------------------------------------
+
+def _cli(env_extra, args, tmp_path):
+    env = dict(os.environ, PYTHONPATH=ROOT, **env_extra)
+    env.pop("SIGNOFF_EMF", None) if "SIGNOFF_EMF" not in env_extra else None
+    return subprocess.run([sys.executable, "-m", "kabir.post", *args], env=env, capture_output=True,
+                          text=True, timeout=60, cwd=tmp_path)
+
+
+def test_mixer_emf_from_signoff(write_case, tmp_path):
+    """The gain is referred to $SIGNOFF_EMF: twice the EMF reads 6.02 dB less gain."""
+    vec, expect = mixer_case()
+    raw = str(write_case("m.raw", vec))
+    res = _cli({"SIGNOFF_EMF": "0.04"}, ["mixer", "--raw", raw], tmp_path)
+    assert res.returncode == 0, res.stderr
+    lines = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert float(lines["cg_db"]) == pytest.approx(expect["cg_db"] - 20 * np.log10(2), abs=0.01)
+
+
+@pytest.mark.parametrize("value", ["2 mV", "-0.02", "nan"])
+def test_mixer_emf_garbled(write_case, tmp_path, value):
+    vec, _ = mixer_case()
+    res = _cli({"SIGNOFF_EMF": value}, ["mixer", "--raw", str(write_case("m.raw", vec))], tmp_path)
+    assert res.returncode != 0
+    assert res.stdout == ""
+    assert "SIGNOFF_EMF" in res.stderr
+
+
+def test_iip3_level_from_signoff(write_case, tmp_path):
+    """-30 dBm per tone (EMF 20 mV) moves IIP3 by -5 dB against the -25 dBm default."""
+    vec, expect = iip3_case(pin=-30.0)
+    res = _cli({"SIGNOFF_EMF": "0.02"}, ["iip3", "--raw", str(write_case("i.raw", vec))], tmp_path)
+    assert res.returncode == 0, res.stderr
+    lines = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert float(lines["iip3_dbm"]) == pytest.approx(expect["iip3_dbm"], abs=0.01)
 
 
 # --- late_clk5 ------------------------------------------------------------------
@@ -215,7 +287,8 @@ def test_late_clk5_no_clock(write_case, capsys):
 # --- iip3 -----------------------------------------------------------------------
 
 def test_iip3_known(write_case, capsys):
-    vec, expect = iip3_case()
+    """The default level is the deck's, -34 dBm per tone."""
+    vec, expect = iip3_case(pin=post._pin_dbm(post.IIP3_EMF))
     rc, figs, _, err = _run(capsys, ["iip3", "--raw", str(write_case("iip3.raw", vec))])
     assert rc == 0, err
     _check(figs, expect)
@@ -234,3 +307,95 @@ def test_iip3_worst_order_reversed(write_case, capsys):
 def test_iip3_spacing_not_coherent(write_case, capsys):
     vec, _ = iip3_case()
     _fails(capsys, ["iip3", "--f2", "21e6", "--raw", str(write_case("i.raw", vec))], "whole multiples")
+
+
+# --- frontend: each tap's swing and compression -------------------------------------
+
+FRF = 315e6
+GAINS = {"a": 7.0, "b": 12.6, "c": 8.7, "lna": 5.1}  # small-signal, EMF to differential output
+
+
+def frontend_raw(emf, comp_db, cm=0.245, t_end=100e-9):
+    """frontend_EMF.raw vectors: each pair X is cm +- (g_X 10**(comp_X/20) emf / 2) cos(2 pi frf t),
+    its n side 3 % smaller than its p side (so the larger side is p), with a second harmonic
+    that the window's bin 20 must not read."""
+    t = np.arange(int(round(t_end * FRF * 64)) + 1) / (FRF * 64)
+    vec = {"time": t}
+    names = {"a": ("ap", "an"), "b": ("bp", "bn"), "c": ("cp", "cn"), "lna": ("lp", "ln")}
+    for x, (p, n) in names.items():
+        amp = GAINS[x] * 10 ** (comp_db.get(x, 0.0) / 20) * emf / 2
+        w = 2 * np.pi * FRF * t
+        vec[p] = cm + amp * 1.03 * np.cos(w + 0.4) + 0.01 * np.cos(2 * w)
+        vec[n] = cm - amp * 0.97 * np.cos(w + 0.4) + 0.01 * np.cos(2 * w)
+    return vec
+
+
+def _frontend_case(write_case, comp30, comp25):
+    for emf, comp in ((0.002, {}), (0.02, comp30), (0.0356, comp25)):
+        raw = write_case(f"frontend_{emf:g}.raw", frontend_raw(emf, comp))
+    return str(raw.parent)
+
+
+@pytest.mark.parametrize("comp30, worst30", [
+    ({"a": -0.05, "b": -0.30, "c": 0.12}, ("b", -0.30)),
+    ({"a": -0.30, "b": 0.05, "c": 0.45}, ("c", 0.45)),
+])
+def test_frontend_known(write_case, capsys, comp30, worst30):
+    """Gains, compressions (signed, the worst the farthest from zero, either sign, either
+    order), swings (the larger side) and common modes of a known case."""
+    comp25 = {"a": -0.6, "b": -1.0, "c": -0.7, "lna": 0.02}
+    folder = _frontend_case(write_case, comp30, comp25)
+    rc, figs, _, err = _run(capsys, ["frontend", "--dir", folder])
+    assert rc == 0, err
+    for x, g in GAINS.items():
+        assert figs[f"gain_{x}_db"] == pytest.approx(20 * np.log10(g), abs=0.01)
+    for x in "abc":
+        assert figs[f"comp30_{x}_db"] == pytest.approx(comp30[x], abs=0.005)
+        assert figs[f"comp25_{x}_db"] == pytest.approx(comp25[x], abs=0.005)
+        swing = GAINS[x] * 10 ** (comp30[x] / 20) * 0.02 / 2 * 1.03
+        assert figs[f"swing30_{x}_mv"] == pytest.approx(swing * 1e3, rel=1e-3)
+        assert figs[f"vr_{x}_v"] == pytest.approx(0.245, abs=1e-4)
+        assert figs[f"headroom30_{x}"] == pytest.approx(swing / 0.245, rel=1e-3)
+    assert figs["comp30_db"] == pytest.approx(worst30[1], abs=0.005)
+    assert figs["worst_tap_comp30"] == "abc".index(worst30[0])
+    assert figs["comp25_db"] == pytest.approx(-1.0, abs=0.005)
+    assert figs["comp25_lna_db"] == pytest.approx(0.02, abs=0.005)
+
+
+def test_frontend_missing_level(write_case, capsys):
+    folder = _frontend_case(write_case, {}, {})
+    os.remove(os.path.join(folder, "frontend_0.0356.raw"))
+    _fails(capsys, ["frontend", "--dir", folder], "no such raw file")
+
+
+def test_frontend_missing_vector(write_case, capsys):
+    folder = _frontend_case(write_case, {}, {})
+    vec = frontend_raw(0.02, {})
+    del vec["cn"]
+    write_case("frontend_0.02.raw", vec)
+    _fails(capsys, ["frontend", "--dir", folder], "missing vector 'cn'")
+
+
+def test_frontend_short_run(write_case, capsys):
+    """A run that ends before its window does: the window leaves the data."""
+    folder = _frontend_case(write_case, {}, {})
+    write_case("frontend_0.02.raw", frontend_raw(0.02, {}, t_end=80e-9))
+    _fails(capsys, ["frontend", "--dir", folder], "data")
+
+
+def test_frontend_no_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    _fails(capsys, ["frontend"], "SIGNOFF_DIR is not set")
+
+
+@pytest.mark.parametrize("deck, value", [("mixer.sp", post.MIXER_EMF), ("iip3.sp", post.IIP3_EMF)])
+def test_post_default_emf_is_the_decks(deck, value):
+    """The post's default level is the deck's own .param emf (where signoff does not sweep it)."""
+    import re
+    text = open(os.path.join(ROOT, "benches", deck)).read()
+    found = re.findall(r"^\.param\b.*\bemf=([0-9.eE+-]+)", text, flags=re.M)
+    assert found == [repr(value)] or [float(x) for x in found] == [value]
+
+
+def test_iip3_default_level_is_minus_34():
+    assert post._pin_dbm(post.IIP3_EMF) == pytest.approx(-34.0, abs=0.01)

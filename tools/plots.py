@@ -2,14 +2,18 @@
 
     python3 tools/plots.py band     --csv docs/runs/model-band.csv
     python3 tools/plots.py mismatch --csv docs/runs/model-mismatch.csv [--tran docs/runs/mismatch-tran.csv]
-    python3 tools/plots.py enable   --raw RUN/enable.raw --label "..."
+    python3 tools/plots.py levels   --csv docs/runs/levels.csv
+    python3 tools/plots.py enable   --raw RUN/mixer.raw --label "..."
     python3 tools/plots.py phases   --raw RUN/phasegen.raw --label "..."
     python3 tools/plots.py flow     [--png build/flow/main/reports/ihp-sg13g2/seq/base/final_all.webp.png]
 
 band: HRR3 and HRR7 against LO at each corner, and conversion gain against LO (the
 model, each point from its own block runs). mismatch: HRR3 per sample, closed form and
-model on the same block runs, and the per-sample transient where it was run. enable:
-the five differential basebands through an enable (a transistor run's raw file).
+model on the same block runs, and the per-sample transient where it was run. levels:
+HRR3, HRR7 (worst path) and conversion gain against the input level (the whole mixer on
+transistors, `make levels`). enable:
+the five differential basebands through an enable (a transistor mixer run's raw file,
+up to its first tone's change).
 phases: the ten switch gates over one LO period (a phasegen run's raw file). flow: the
 stock flow's own picture of the routed sequencer (`make flow`), scaled to
 flow/seq/layout.png. Each plot
@@ -103,6 +107,41 @@ def band(args) -> list[str]:
     return [out1, out2]
 
 
+def levels(args) -> list[str]:
+    rows = read_csv(args.csv)
+    plt = _plt()
+    fig, axs = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner, mk in (("tt", "o"), ("ss_hot", "s")):
+        pts = {}
+        for r in rows:
+            if r["corner"] == corner:
+                lvl = _num(r, "level_dbm", args.csv)
+                pts.setdefault(lvl, []).append(r)
+        if not pts:
+            continue
+        lv = sorted(pts)
+        for key, name, ls in (("hrr3_db", "HRR3", "-"), ("hrr7_db", "HRR7", ":")):
+            worst = [min(_num(r, key, args.csv) for r in pts[x]) for x in lv]
+            axs[0].plot(lv, worst, marker=mk, ms=4, ls=ls, label=f"{name}, {corner}")
+        axs[1].plot(lv, [min(_num(r, "cg_db", args.csv) for r in pts[x]) for x in lv], marker=mk, ms=4, label=corner)
+    axs[0].axhline(35, color="k", lw=0.8, ls="--")
+    axs[0].set_title("HRR, worst path (transistors)")
+    axs[1].axhline(10, color="k", lw=0.8, ls="--")
+    axs[1].set_title("Conversion gain, worst path (transistors)")
+    for ax in axs:
+        ax.set_xlabel("input level, available (dBm)")
+        ax.set_ylabel("dB")
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, f"source: {os.path.relpath(args.csv, ROOT)} (make levels; LO 300 MHz, extracted core)",
+             fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    out = os.path.join(OUT, "levels.png")
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return [out]
+
+
 def mismatch(args) -> list[str]:
     rows = [r for r in read_csv(args.csv) if r.get("status") == "ok"]
     if not rows:
@@ -154,6 +193,11 @@ def _v(vecs, name, path):
 
 def enable(args) -> list[str]:
     vecs = _raw(args.raw)
+    if "tone" in vecs or "v(tone)" in vecs:
+        tone = _v(vecs, "tone", args.raw)
+        off = np.nonzero(np.abs(tone - tone[0]) > 0.5)[0]
+        if off.size:
+            vecs = {k: np.asarray(v)[: off[0]] for k, v in vecs.items()}
     t = _v(vecs, "time", args.raw) * 1e9
     plt = _plt()
     fig, axs = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True, gridspec_kw={"height_ratios": [1, 3]})
@@ -221,6 +265,8 @@ def main(argv=None) -> int:
     mm = sub.add_parser("mismatch")
     mm.add_argument("--csv", default=os.path.join(ROOT, "docs", "runs", "model-mismatch.csv"))
     mm.add_argument("--tran", help="the per-sample transient's csv (make mismatch-tran)")
+    lv = sub.add_parser("levels")
+    lv.add_argument("--csv", default=os.path.join(ROOT, "docs", "runs", "levels.csv"))
     e = sub.add_parser("enable")
     e.add_argument("--raw", required=True)
     e.add_argument("--label", required=True, help="the run, for the title")
@@ -233,7 +279,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     os.makedirs(OUT, exist_ok=True)
     try:
-        outs = {"band": band, "mismatch": mismatch, "enable": enable, "phases": phases, "flow": flow}[args.what](args)
+        outs = {"band": band, "mismatch": mismatch, "levels": levels, "enable": enable, "phases": phases, "flow": flow}[args.what](args)
     except PlotError as e:
         print(f"plots: error: {e}", file=sys.stderr)
         return 1

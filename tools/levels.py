@@ -1,0 +1,212 @@
+"""The rejection and gain against the input level, the taps' compression and the IM3
+slope: the record of `make levels` [R23, R29].
+
+    python3 tools/levels.py --dir build/levels [--record docs/runs/levels.md]
+
+With --record, the whole-mixer figures per path also go to a CSV beside the record
+(docs/runs/levels.csv; tools/plots.py levels draws the datasheet's plot from it).
+
+Reads the run folders that `make levels` leaves under DIR (signoff sim's own folders):
+  mixer_tt/spec/mixer/tt_emf_E/mixer.raw           the whole mixer at tt, one run per EMF E
+  mixer_ss_hot/spec/mixer/ss_hot_emf_E/mixer.raw   the whole mixer at ss_hot
+  frontend/spec/frontend/CORNER/frontend_*.raw     the frontend bench at each corner
+  iip3/spec/iip3/tt_emf_E/iip3.raw                 the iip3 bench at tt at two tone levels
+and writes per path: HRR3, HRR7 and gain at each level (kabir.post's measurement, the
+worst path marked); per corner each tap's compression and swing; per path the
+fundamental's and IM3's slope against the tone level between the two iip3 runs (a
+slope of 1 and 3 is the third-order regime in which an IIP3 is defined). Exits 1 with
+a message on a missing folder or raw file, or one that cannot be measured.
+"""
+
+from __future__ import annotations
+
+import argparse
+import glob
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from kabir import measure as m  # noqa: E402
+from kabir import post  # noqa: E402
+from kabir.raw import RawError, read_raw  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+LO = 300e6
+IF = 15e6
+F1, F2 = 15e6, 22.5e6  # the iip3 bench's tones (offsets from LO)
+
+
+class LevelsError(Exception):
+    pass
+
+
+def dbm(emf: float) -> float:
+    return post._pin_dbm(emf)
+
+
+def runs(folder: str, corner: str) -> dict:
+    """{emf: run folder} of the sweep folders CORNER_emf_E under folder."""
+    out = {}
+    for d in sorted(glob.glob(os.path.join(folder, f"{corner}_emf_*"))):
+        mt = re.fullmatch(re.escape(corner) + r"_emf_([0-9.eE+-]+)", os.path.basename(d))
+        if not mt:
+            raise LevelsError(f"{d}: not a CORNER_emf_VALUE run folder")
+        out[float(mt.group(1))] = d
+    if not out:
+        raise LevelsError(f"no {corner}_emf_* run folder under {folder}")
+    return out
+
+
+def mixer_paths(vecs: dict, emf: float) -> dict:
+    """Per path: gain (dB), HRR3, HRR7 (dB) of one mixer run; and the worst figures."""
+    X, _ = post.tone_windows(vecs, LO, IF)
+    cg = 20 * np.log10(np.abs(X[1]) / emf)
+    h3 = 20 * np.log10(np.abs(X[1]) / np.abs(X[3]))
+    h7 = 20 * np.log10(np.abs(X[1]) / np.abs(X[7]))
+    return {"cg": cg, "hrr3": h3, "hrr7": h7}
+
+
+def im3_slopes(lo_vecs: dict, hi_vecs: dict, p_lo: float, p_hi: float) -> dict:
+    """Per path: the fundamental's and the larger IM3 product's slope (dB per dB of tone
+    level) between two iip3 runs at p_lo < p_hi dBm, and each run's IIP3."""
+    if not p_hi > p_lo:
+        raise LevelsError(f"need two tone levels, low then high, got {p_lo:g} and {p_hi:g} dBm")
+    df = F2 - F1
+    m1, m2 = round(F1 / df), round(F2 / df)
+    out = {}
+    for tag, vecs in (("lo", lo_vecs), ("hi", hi_vecs)):
+        t = post.vector(vecs, "time")
+        vk = post.paths(vecs)
+        t0 = post.phase_start(vecs, LO) + post.SETTLE
+        try:
+            fund = np.array([abs(m.tone_bin(t, v, t0, 1 / df, m1)) for v in vk])
+            im3 = np.maximum(np.array([abs(m.tone_bin(t, v, t0, 1 / df, 2 * m1 - m2)) for v in vk]),
+                             np.array([abs(m.tone_bin(t, v, t0, 1 / df, 2 * m2 - m1)) for v in vk]))
+        except ValueError as e:
+            raise LevelsError(str(e)) from None
+        out[tag] = (20 * np.log10(fund), 20 * np.log10(im3))
+    dp = p_hi - p_lo
+    return {
+        "fund_slope": (out["hi"][0] - out["lo"][0]) / dp,
+        "im3_slope": (out["hi"][1] - out["lo"][1]) / dp,
+        "iip3_lo": p_lo + (out["lo"][0] - out["lo"][1]) / 2,
+        "iip3_hi": p_hi + (out["hi"][0] - out["hi"][1]) / 2,
+    }
+
+
+def _read(path: str) -> dict:
+    if not os.path.isfile(path):
+        raise LevelsError(f"{path}: no such raw file (run `make levels`)")
+    return read_raw(path)
+
+
+def _fmt(v) -> str:
+    return " / ".join(f"{x:.1f}" for x in v)
+
+
+def mixer_rows(folder: str) -> list:
+    """(corner, EMF, per-path figures) of every whole-mixer run under folder."""
+    rows = []
+    for corner in ("tt", "ss_hot"):
+        base = os.path.join(folder, f"mixer_{corner}", "spec", "mixer")
+        for emf, d in sorted(runs(base, corner).items()):
+            try:
+                rows.append((corner, emf, mixer_paths(_read(os.path.join(d, "mixer.raw")), emf)))
+            except (post.PostError, RawError) as e:
+                raise LevelsError(f"{d}: {e}") from None
+    return rows
+
+
+def csv_text(rows: list) -> str:
+    out = ["# generated by tools/levels.py (make levels) from the whole-mixer runs; docs/runs/levels.md says the runs",
+           "corner,level_dbm,emf_v,path,cg_db,hrr3_db,hrr7_db"]
+    for corner, emf, f in rows:
+        for k in range(m.NPATH):
+            out.append(f"{corner},{dbm(emf):.2f},{emf:g},{k},{f['cg'][k]:.4f},{f['hrr3'][k]:.4f},{f['hrr7'][k]:.4f}")
+    return "\n".join(out) + "\n"
+
+
+def record(folder: str, rows: list | None = None) -> str:
+    lines = ["# Rejection and gain against the input level; the taps' compression; the IM3 slope", "",
+             "Written by `python3 tools/levels.py` from the runs of `make levels` (signoff sim of the "
+             "project's benches, the drawn core's merged extraction in every whole-circuit run): "
+             "the mixer bench at tt at four EMFs and at ss_hot at -25 dBm (LO 300 MHz, IF 15 MHz, each tone "
+             "alone at the level given), the frontend bench at every corner, the iip3 bench at tt at two tone "
+             "levels. Transistors: every leaf its schematic but npath_core, its extraction.", ""]
+    # --- the whole mixer against the level
+    lines += ["## The whole mixer against the input level (transistors, extracted core)", "",
+              "Per path 0 / 1 / 2 / 3 / 4; worst path in the last column.", "",
+              "| corner | level (dBm) | EMF (mV) | gain (dB) | HRR3 (dB) | HRR7 (dB) | worst gain / HRR3 / HRR7 (dB) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, emf, f in (rows if rows is not None else mixer_rows(folder)):
+            lines.append(f"| {corner} | {dbm(emf):.1f} | {emf * 1e3:.1f} | {_fmt(f['cg'])} | {_fmt(f['hrr3'])} | "
+                         f"{_fmt(f['hrr7'])} | {f['cg'].min():.2f} / {f['hrr3'].min():.1f} / {f['hrr7'].min():.1f} |")
+    # --- the taps
+    lines += ["", "## Each tap's gain change and swing at LO+IF (frontend bench, transistors, switches off)", "",
+              "Gain change against -50 dBm (negative: compression); swing: the larger side's fundamental, "
+              "mV peak; V_R: the tap's output common mode.", "",
+              "| corner | -30 dBm: A / B / C (dB) | -25 dBm: A / B / C (dB) | LNA -30 / -25 (dB) | "
+              "swing -30 dBm A / B / C (mV) | swing -25 dBm A / B / C (mV) | V_R (V) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        d = os.path.join(folder, "frontend", "spec", "frontend", corner)
+        try:
+            levels = {tag: _read(os.path.join(d, f"frontend_{emf:g}.raw")) for tag, emf in post.FRONT_LEVELS}
+            f = dict(post.frontend(levels, 315e6))
+        except (post.PostError, RawError) as e:
+            raise LevelsError(f"{d}: {e}") from None
+        lines.append(
+            f"| {corner} | " + " / ".join(f"{f[f'comp30_{x}_db']:+.2f}" for x in "abc")
+            + " | " + " / ".join(f"{f[f'comp25_{x}_db']:+.2f}" for x in "abc")
+            + f" | {f['comp30_lna_db']:+.3f} / {f['comp25_lna_db']:+.3f} | "
+            + " / ".join(f"{f[f'swing30_{x}_mv']:.0f}" for x in "abc") + " | "
+            + " / ".join(f"{f[f'swing25_{x}_mv']:.0f}" for x in "abc") + f" | {f['vr_b_v']:.3f} |")
+    # --- IM3 slope
+    base = os.path.join(folder, "iip3", "spec", "iip3")
+    iruns = runs(base, "tt")
+    if len(iruns) != 2:
+        raise LevelsError(f"{base}: need the iip3 bench at two tone levels, found {len(iruns)}")
+    (e_lo, d_lo), (e_hi, d_hi) = sorted(iruns.items())
+    try:
+        s = im3_slopes(_read(os.path.join(d_lo, "iip3.raw")), _read(os.path.join(d_hi, "iip3.raw")), dbm(e_lo), dbm(e_hi))
+    except (post.PostError, RawError) as e:
+        raise LevelsError(f"{base}: {e}") from None
+    lines += ["", f"## In-band IM3 slope (iip3 bench, tt, two tones at LO+15 and LO+22.5 MHz, "
+              f"{dbm(e_lo):.1f} and {dbm(e_hi):.1f} dBm per tone)", "",
+              "| path | fundamental slope (dB/dB) | IM3 slope (dB/dB) | IIP3 at the low level (dBm) | IIP3 at the high level (dBm) |",
+              "|---|---|---|---|---|"]
+    for k in range(m.NPATH):
+        lines.append(f"| {k} | {s['fund_slope'][k]:.2f} | {s['im3_slope'][k]:.2f} | {s['iip3_lo'][k]:.2f} | "
+                     f"{s['iip3_hi'][k]:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 tools/levels.py", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--dir", default=os.path.join(ROOT, "build", "levels"), help="the runs of `make levels`")
+    ap.add_argument("--record", help="write the record here (else print it)")
+    args = ap.parse_args(argv)
+    try:
+        rows = mixer_rows(args.dir)
+        text = record(args.dir, rows)
+    except (LevelsError, RawError, ValueError) as e:
+        print(f"levels: error: {e}", file=sys.stderr)
+        return 1
+    if args.record:
+        with open(args.record, "w") as f:
+            f.write(text)
+        with open(os.path.splitext(args.record)[0] + ".csv", "w") as f:
+            f.write(csv_text(rows))
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

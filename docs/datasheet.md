@@ -95,6 +95,30 @@ within 0.01 dB).
 Bold: unmet. Each unmet row stands in `signoff/pending` with its attempts and best
 figure (README, "Open items").
 
+### Against the input level (transistors)
+
+The whole mixer at tt at four levels and at ss_hot at -25 dBm (`make levels`,
+docs/runs/levels.md: LO 300 MHz, each tone alone at the level given, extracted core).
+The binding rows hold at the interface's -30 dBm; off it the rejection does not: the
+taps compress unequally, so the tap weights move with the level (design notes,
+"Rejection against the input level"). A blocker at 3LO+IF of -20 dBm gets ~24 dB of
+rejection.
+
+| level, available (dBm) | -50 | -30 | -25 | -20 |
+|---|---|---|---|---|
+| HRR3, worst path, tt (dB) | 46.3 | 55.4 | **36.7** (ss_hot: **34.6**) | **23.8** |
+| HRR7, worst path, tt (dB) | 48.3 | 48.9 | 50.6 (ss_hot: 46.3) | 54.4 |
+| conversion gain, worst path, tt (dB) | 14.48 | 14.11 | 13.28 (ss_hot: 12.15) | 10.95 |
+
+Each tap's gain change at LO+IF against -50 dBm (frontend bench, every corner; the
+project row `tap_compression` asks +-0.1 dB at -30 dBm, unmet, pending): tap B, the
+1.618 tap, -0.27 to -0.61 dB at -30 dBm (ss_cold worst) and -0.91 to -2.14 dB at
+-25 dBm; taps A and C -0.15 to -0.42 dB and -0.49 to -1.39 dB; the LNA within +0.06
+dB. In-band IIP3 (two tones, tt): -16.8 dBm at -34 dBm per tone and -16.9 dBm at -30
+dBm, IM3 rising 2.9 dB per dB between them: a third-order figure.
+
+![HRR and gain against the input level](plots/levels.png)
+
 ### Over the band (model)
 
 The model at LO 170, 200, 250, 300 and 350 MHz at every corner, each point from its

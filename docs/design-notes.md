@@ -73,6 +73,20 @@ form), the schematic or an extracted layout.
   did on the transistors in the first run (29.9). Not fixed: the cost per device
   evaluation (see above), which is the floor of every whole-circuit run.
 
+- **A clean machine failed the set-up (R22).** `make -j4 setup` started
+  `layout/npath_core.py` beside `pip install -r requirements.txt`; on a Python without
+  gdstk it stopped with "ModuleNotFoundError: No module named 'gdstk'" (seen in this
+  machine's fresh tree, 2026-12-22, `make -j4 setup`: exit 2). Cause: only `layout`
+  named the install; the GDS rule itself did not. Fix: every rule that runs the
+  project's Python waits for the install (order-only `| build/.deps`); shown by a
+  whole `.ci/run` in a clean clone with a fresh virtual environment first on PATH
+  (docs/ci-time.md).
+- **The enable bench repeated the mixer's start (R24).** Both ran the same circuit,
+  clocks, tone and en edge for the first 360 ns: 87 of the run's 510 CPU-minutes. The
+  locked enable row now reads the mixer run's `settle_ns` (kabir.post: the final value
+  over the last 20 ns of the LO+IF tone, 330-350 ns); at tt -30 dBm it reads 167.6 ns,
+  as the enable bench did (167.6 ns in the CI run of cf889c2) (`make levels`).
+
 ## npath_core
 
 - **Hold order (R6), first core run.** The core with ideal, equal-impedance tap
@@ -333,6 +347,36 @@ form), the schematic or an extracted layout.
   HRR3 63 dB and HRR7 52 dB there; the whole-circuit mixer run confirms or not
   (README table). HRR7 is the less sensitive of the two: no real pair of factors
   puts it above ~54 dB in that fit.
+
+## Rejection against the input level (R23, R29; docs/runs/levels.md)
+
+- **The HRR3 null at typical was a large-signal coincidence.** The whole mixer at tt
+  (`make levels`, transistors, extracted core): HRR3 46.3 dB at -50 dBm, 55.4 at -30,
+  36.7 at -25, 23.8 at -20 (every path within 0.3 dB of the worst at -20 dBm), the gain
+  14.48, 14.11, 13.28, 10.95 dB; at ss_hot -25 dBm HRR3 34.6 dB. HRR7 rises with the
+  level at tt (48.3 to 54.4 dB). Cause: the taps compress unequally, so the tap weights
+  move with the level. The frontend bench at tt: tap B's gain falls 0.30 dB at -30 dBm,
+  A's 0.17 and C's 0.22 (ss_cold 0.61 / 0.33 / 0.42); the LNA stays within +0.03 dB.
+  Against A, B is 1.5% low at -30 dBm and ~5% at -25 dBm: on its own a weight error of
+  eps gives HRR3 ~ 20 log10(2.56 / eps) (kabir.closedform.gain_error_hrr_db): 44.6 dB
+  at 1.5%, 33 dB at 5.5%. At -30 dBm that error and the small-signal residue (46.3 dB,
+  what the compensation leaves at small signal) nearly cancel: kA and kC had been
+  taken from -30 dBm transients. Fix: the compensation from the small-signal closed
+  form, and taps that compress less and alike (open: the network's work, attempts in
+  docs/runs/headroom-attempts.md).
+- **Why B compresses most.** Not only its swing: with every gate at one V_id, a pair's
+  compression comes mostly from its tail (the source node moving with V_id^2), and A's
+  and C's bias-only units [R1] share their pair's tail, so the taps compress about in
+  the ratio of their signal fraction of the tail current (A 0.56, B 1, C 0.69).
+  Shown on copies: a quasi-static one-tap model and the frontend bench (attempt 2), and
+  the landed cell with A's and C's bias-only current moved to separate current sources
+  (attempt 3: the three taps then compress alike, within 0.13 dB at -30 dBm). The
+  swing against V_R matters too: V_R is I x R of a constant-gm current, 0.155 V at
+  ss_cold against 0.245 V at tt, and ss_cold compresses most (B 0.61 dB at -30 dBm).
+- **In-band IIP3 is a third-order figure.** The iip3 bench at -34 and -30 dBm per tone
+  (tt): IM3 rises 2.86-2.91 dB per dB, the fundamental 0.83 (two tones at -30 dBm
+  already compress it ~0.7 dB), IIP3 -16.7 to -16.9 dBm at both levels on every path;
+  the -25 dBm tones of the committed bench gave -16.3 dBm.
 
 ## phasegen
 

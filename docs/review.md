@@ -1,7 +1,8 @@
 # Design review table
 
 The design review of the architecture found R1-R9, the review of the first cut
-R10-R16 and R21, and the review of the revised plan R17-R20 (each with its failing
+R10-R16 and R21, the review of the revised plan R17-R20, the review of the built
+specification R22-R28 and the review of its revised plan R29-R33 (each with its failing
 case and its fix, already in the architecture). This table names, for each, the test, row or
 run of this project that shows the fix, and its state now. "Row" means a row of
 `signoff/kabir_fold.toml` or of the locked limits it includes; "pending" means the
@@ -30,3 +31,10 @@ item stands in `signoff/pending` with its reason.
 | R19 | late-clk5 enable as its own bench, settle from the first clk5 edge, rows at ff_hot | `benches/late_clk5.sp`, `kabir.post late_clk5` (tests in `tests/test_post.py`); rows `late_clk5_settle` (<= 300 ns), `late_clk5_function` (<= 5 deg) | built |
 | R20 | even/odd width as a signed figure with both bounds; a duty run before the datasheet states a tolerance | row `eo_width` (min -10, max 10); the 49/51% runs at tt, 1.75 GHz (design notes, phasegen, "clk5 duty") | built |
 | R21 | block runs as plain decks that converge at every corner | `benches/blk_*.sp` with a defined start and a checked operating point; `make blocks-corners` (every block run at the five corners); the `model` bench at every corner (rows `model_hrr3`, `model_hrr7`), and the band sweep `make model-band` (docs/runs/model-band.md) | built |
+| R22 | every build step that runs the project's Python waits for the installed packages | `Makefile` (an order-only prerequisite `build/.deps` on the sequencer netlist, the drawn core, its merged extraction, the flow and the mismatch cells); a whole `.ci/run` in a clean clone with a fresh virtual environment first on PATH (`docs/ci-time.md`) | built |
+| R23 | headroom at the tap outputs as a swing budget; kA, kC from the small-signal closed form | measured first: `make levels` (`tools/levels.py`, record `docs/runs/levels.md`: HRR3 46.3 / 55.4 / 36.7 / 23.8 dB at -50 / -30 / -25 / -20 dBm at tt, 34.6 dB at -25 dBm at ss_hot; each tap's compression at every corner; IM3 slope 2.9 at -34 and -30 dBm per tone); the frontend bench and row `tap_compression` (pending); the mechanism in the design notes ("Rejection against the input level") | open: the taps and the compensation not yet changed (attempts 1-3 in `docs/runs/headroom-attempts.md`, not landed); level rows not yet written (pending `network_rows`) |
+| R24 | the locked enable row reads `mixer.settle_ns`; the enable bench goes | `kabir.post mixer` prints `settle_ns` (tests in `tests/test_post.py`: known settling, a final window that must stop at the tone change, no en, never settled); `benches/mixer.sp` saves en; the project's copy of the lock; `docs/ci-time.md` | built: 167.6 ns at tt from the mixer run (`make levels`), as the enable bench gave |
+| R25 | the network and its compensation over the band, or a band-selected hold capacitance; the phase generator at 1.75 GHz | the model sweep over the band (`docs/runs/model-band.md`: 32.2 dB at 170 MHz ff_cold); rows at the band edges to come with the network | open (pending `network_rows`) |
+| R29 | headroom as a swing budget; the level rows' top level from that budget; IIP3 where IM3 rises 3:1 | the frontend bench (swing, V_R and compression per tap, every corner); the IM3 slope in `docs/runs/levels.md` (2.86-2.91 dB/dB between -34 and -30 dBm per tone: the -16.8 dBm IIP3 is third-order) | open: the budget in the taps' header comes with the new taps (attempts in `docs/runs/headroom-attempts.md`) |
+| R30 | one network chosen once: R_th, C_hold, the compensation over the band's range of a, one redraw | none of the three changed separately: the taps' attempts are recorded, not landed, because each moves R_th and so a | open (pending `network_rows`) |
+| R33 | rows that need no sequencer on the analog level from a checked operating point; the CI time table from a whole run | the enable bench gone (87 CPU-minutes); the frontend bench added (~2 CPU-minutes a corner); `docs/ci-time.md` | built for the enable row; the level and band rows are not written yet |

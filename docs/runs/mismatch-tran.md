@@ -4,7 +4,7 @@ Date: 2026-12-21 14:03 UTC. Written by `python3 -m kabir.mismatch --tran` (`make
 
 ## What was run
 
-- Netlist: `build/signoff/lead_mm/spec/mismatch/tt_sample_1/cells.spice` (the cells of a signoff mismatch run: the leaves in instance order, npath_core as its merged extraction) and `cells/kabir_fold_analog.spice`.
+- Netlist: `build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice` (the cells of a signoff mismatch run: the leaves in instance order, npath_core as its merged extraction) and `cells/kabir_fold_analog.spice`.
 - Header: per seed, as signoff writes a sample's header (the kit's `_mismatch` sections, `.option seed=S`), corner tt; `build/mismatch-tran/tt_seed<S>/header.spice`.
 - In that one folder per seed, on that one header and netlist: the block runs (blk_taps, blk_switches, blk_hold, blk_edges), the closed form and the real-number model on them, which give hrr3_db, hrr7_db and model_hrr3_db as the `mismatch` bench prints them; then blk_tran with two tones back to back (LO+IF from the start, 3LO+IF from 180 ns, 350 ns, from its checked operating point), LO 300 MHz, IF 15 MHz, EMF 20 mV peak, which gives tran_hrr3_db (one IF period 100 ns after the phases start or the tone steps, bin 1, worst path).
 
@@ -14,4 +14,6 @@ Date: 2026-12-21 14:03 UTC. Written by `python3 -m kabir.mismatch --tran` (`make
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | 35.93 | 45.21 | 35.90 | 38.12 | +2.19 | +2.22 | 4, 4, 4 | 14.04 | 3.5, 19.2 |
 
-Run as `make mismatch-tran MM_SEEDS=1 MM_JOBS=1 MM_CELLS=build/signoff/lead_mm/spec/mismatch/tt_sample_1/cells.spice` (the cells of a `signoff sim ... mismatch --samples 2` run of this tree).
+Run as `make mismatch-tran MM_SEEDS=1 MM_JOBS=1 MM_CELLS=build/mismatch-tran/signoff/spec/mismatch/tt_sample_1/cells.spice` (the cells of a `signoff sim ... mismatch --samples 2` run of this tree).
+
+The netlist path above is the one `make mismatch-tran` writes (MM_CELLS); the run recorded here took the same cells from a `signoff sim ... mismatch --samples 2` run folder of another name.
