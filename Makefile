@@ -13,7 +13,7 @@ export OMP_NUM_THREADS ?= 1
 export OPENBLAS_NUM_THREADS ?= 1
 CONFIG := signoff/kabir_fold.toml
 
-.PHONY: all setup deps seq layout model tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran model-band model-mismatch flow logic iip3 levels levels-mixer levels-frontend levels-iip3 clean
+.PHONY: all setup deps seq layout model tables mixer test signoff check crosscheck perturb blocks-corners mismatch-tran model-band compensate model-mismatch flow logic iip3 levels levels-mixer levels-frontend levels-iip3 clean
 all: seq
 
 # Python packages the project imports (pinned in requirements.txt). Every rule that runs
@@ -137,6 +137,13 @@ model-band: setup
 model-mismatch: setup
 	$(PYTHON) -m kabir.model --mismatch --corners tt --los 300e6 --seeds $(MODEL_SEEDS) --jobs $(SWEEP_JOBS) \
 	  --workdir build/model-mismatch --record docs/runs/model-mismatch.md
+
+# One A/C load-factor pair for the band's block runs (kabir.compensate: minimax of the
+# closed form's HRR3/HRR7 over every point and path; reads build/model-band, runs nothing;
+# record docs/runs/compensate.md).
+COMP_HOLD ?= 1
+compensate: deps
+	$(PYTHON) -m kabir.compensate build/model-band/*_lo* --hold-scale $(COMP_HOLD)
 
 # In-band IIP3 at tt (the stretch row iip3, two tones at -34 dBm each; ~31 CPU-min).
 iip3: setup

@@ -4,6 +4,7 @@ kabir.raw         ngspice raw files (read, write)
 kabir.measure     figures from transient waveforms
 kabir.post        bench post-processors (python3 -m kabir.post BENCH)
 kabir.closedform  exact periodic steady state of the switched network
+kabir.compensate  one A/C load-factor pair for a set of (corner, LO) block runs
 """
 
 import os as _os

@@ -66,3 +66,48 @@ resistance (L 0.5 um) replaces the bias-only units' lower one: A's and C's gains
 0.58 and 0.22 dB, B/A -6.6% and C/A -2.5% at tt, so the loads would need re-trimming.
 Failed as it stands (ratio rows); kept as the direction for the next attempt: f = 1 on
 every tap with attempt 2's replica bleed and unit sizing.
+
+## Attempt 4: attempt 2 with f = 1 on every tap
+
+Attempt 2's cell with A's and C's bias-only units on tails of their own (diff
+`headroom-attempt4.diff`). comp30 A / B / C: tt -0.19 / -0.23 / -0.19, ss_cold -0.32 /
+-0.28 / -0.30, ss_hot -0.17 / -0.20 / -0.17, ff_cold -0.22 / -0.26 / -0.22, ff_hot -0.17 /
+-0.35 / -0.21; comp25 tt -0.61 / -0.82 / -0.63. A and C now compress like B, but worse
+than before, not B better: the dominant term is the tail constraint at DC. With a
+fixed tail current the pair's common source falls with the rectified V_id^2 term and
+takes overdrive from the pair (about -0.17 dB of B's -0.23 dB at -30 dBm, tt); the
+bias-only units on the same tail absorbed part of it, hence the f-dependence. An
+ideal 5 or 20 pF capacitor on the tail (scratch run, tt) took A only from -0.19 to
+-0.16 dB: the effect is at DC, not at twice the signal frequency. Failed (comp30).
+
+## Attempt 5: pseudo-differential pairs (no tail), replica-biased gates
+
+Attempt 2 with the tail current sources removed (diff `headroom-attempt5.diff`): each
+unit's source goes to vdd through its share of 24 ohm per 26 units (30 mV at tt;
+common-mode degeneration only, the common source is a virtual ground
+differentially); the DC current is set by the gate bias from a replica diode (1.1
+units at the unit density) on each reference pin (i_tu: A, C and the bleed replica;
+i_tc: B); A's and C's bias-only units keep degenerated sources of their own, so the
+equal common mode [R1] and the kA, kC construction [R6] hold; R0 = 1.8 x 400 ohm, the
+bleed as in attempt 2; A's time-constant pad 140 fF x (kc/ka - 1).
+
+| corner | comp30 A / B / C (dB) | comp25 A / B / C (dB) | gain A / B / C (dB) | cm spread (mV) | B/A, C/A (%) | taps power (mW) | rout A / B / C (ohm) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.053 / -0.062 / -0.055 | -0.17 / -0.27 / -0.18 | 17.71 / 22.75 / 19.54 | 1.48 | +0.25, -0.23 | 4.80 | 460 / 501 / 567 |
+| ss_cold | -0.084 / **-0.101** / -0.089 | -0.26 / -0.32 / -0.28 | 17.46 / 22.52 / 19.30 | 0.40 | +0.46, -0.13 | 2.47 | 590 / 643 / 728 |
+| ss_hot | -0.056 / -0.073 / -0.059 | -0.18 / -0.30 / -0.20 | 17.15 / 22.20 / 18.99 | 1.15 | +0.38, -0.12 | 3.93 | 510 / 556 / 630 |
+| ff_cold | -0.056 / -0.059 / -0.057 | -0.18 / -0.24 / -0.18 | 18.03 / 23.06 / 19.85 | 1.73 | +0.14, -0.33 | 5.55 | 417 / 454 / 514 |
+| ff_hot | -0.064 / **-0.192** / -0.089 | -0.22 / **-0.70** / -0.34 | 17.82 / 22.84 / 19.64 | 1.69 | +0.12, -0.29 | 8.33 | 373 / 406 / 459 |
+
+Highest tap common mode at ss_hot 0.277 V. Met at tt, ss_hot and ff_cold; ss_cold
+0.001 dB outside; ff_hot open: there the bleed takes ~60% of the current and V_R is
+0.245 V, so B's bleeders fall to ~0.12 V drain-source at the trough (below Vdsat
+~0.16 V); degenerating the bleeders took B only to -0.174 dB. The three taps'
+compressions at -25 dBm lie within 0.1 dB of each other at tt, ss_cold and ff_cold,
+0.12 dB at ss_hot, 0.48 dB at ff_hot. The tap gains are 0.3-1.2 dB above the landed
+cell's. The best figure so far; not landed, and not yet run: mismatch (the current is
+now set by an L 0.13 um replica, not L 0.5 um tails), the input common mode (no tail:
+the LNA outputs' common mode reaches the tap outputs), the enable and start-up benches
+(the gates now recover after enable through the replica diodes), noise; the output
+resistance is ~1.6x the landed cell's, so the hold network follows it (the band study
+of this cell: docs/runs/compensate.md).
