@@ -19,7 +19,10 @@
 *                   larger of Xp and Xn, mV peak
 *  vr_X_v           tap X's output common mode (the mean of Xp and Xn over the window)
 *  headroom30_X     swing30_X_mv / vr_X_v / 1000: the v / V_R of the swing budget
-*                   (a pair compresses by (3/32)(v / V_R)^2)
+*                   (a pair whose whole current flows in its load compresses by
+*                   (3/32)(v / V_R)^2; A's and C's pairs share their tail with bias-only
+*                   units, which the figure does not see: design notes, "Rejection
+*                   against the input level")
 *  gain_lna_db, comp30_lna_db, comp25_lna_db   the same for the LNA's output lp - ln
 *                   (common to the three taps: it moves the gain, not the tap weights)
 
@@ -51,7 +54,10 @@ vsrc src 0 dc 0 sin(0 {emf} {frf})
 rsrc src s1 50
 cblk s1 rf 100p
 
-.options method=gear reltol=1e-4
+* gear, reltol 1e-3 (the default), 10 ps step cap: at reltol 1e-4 the operating point
+* needed ngspice's transient fallback at every corner; with 1e-3 it converges, and the
+* figures agree within 0.001 dB (signoff sim at each corner)
+.options method=gear
 .control
 set num_threads=1
 alterparam emf = 0.002

@@ -53,6 +53,13 @@
 * ap, bp, cp (drains of the devices driven from ln) are in phase with lp.
 * Power at tt: 3 x 1.25 mA + 0.1 mA (diodes) + 0.125 mA (vbp) ~ 4.0 mA, 4.8 mW.
 *
+* Headroom [R23, R29] (frontend bench, schematic, docs/runs/levels.md): at -30 dBm
+* tap B, the 1.618 tap, swings 109-121 mV per side on V_R = 0.155 V (ss_cold) to
+* 0.345 V (ff_hot) and A and C 63-69 and 77-85 mV; the taps' gains fall 0.15-0.61 dB
+* at -30 dBm and 0.49-2.14 dB at -25 dBm, B most (the shared tail: A's and C's
+* bias-only units take part of their pair's tail constraint; design notes, "Rejection
+* against the input level"). The row tap_compression (+-0.1 dB at -30 dBm) is unmet
+* with this cell; attempts in docs/runs/headroom-attempts.md.
 .subckt taps vdd vss lp ln i_tu i_tc ap an bp bn cp cn
 * ka, kc: the [R6] factors, from the closed form at typical (`python3 -m
 * kabir.closedform`, nominal network a = 0.121: least squares on the HRR3 and HRR7

@@ -134,15 +134,14 @@ def run_mixer():
 
 
 def taps_k(path: str):
-    """(kA, kC) from the `.param ka=... kc=...` line of the taps netlist, or None."""
-    if not os.path.isfile(path):
+    """(kA, kC) from the `.param ka=... kc=...` line of the taps netlist, or None
+    (kabir.compensate.cell_factors reads it)."""
+    from kabir.compensate import CompensateError, cell_factors
+
+    try:
+        return cell_factors(path)
+    except CompensateError:
         return None
-    text = open(path).read()
-    ka = re.search(r"(?im)^\s*\.param\b[^\n]*\bka\s*=\s*([0-9.eE+-]+)", text)
-    kc = re.search(r"(?im)^\s*\.param\b[^\n]*\bkc\s*=\s*([0-9.eE+-]+)", text)
-    if not (ka and kc):
-        return None
-    return float(ka.group(1)), float(kc.group(1))
 
 
 def compensate(net: cf.Network, ka_now: float, kc_now: float):

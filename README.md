@@ -23,8 +23,9 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit cf889c2 (2026-12-21; every figure in the tables below equal to that
-of the runs of bf34ea5 and 4ab1714, and every transistor figure to that of the run of a513133), its folder
+clone of commit ea72d8c (2026-12-22, a fresh Python virtual environment first on PATH;
+every figure in the tables below that the run of cf889c2 also made is equal to it, and
+every transistor figure to that of the run of a513133), its folder
 build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
 npath_core, which is its drawn layout's capacitance-only extraction (fingers merged):
 "extracted core" below (signoff's own table calls every row "schematic", as the
@@ -38,7 +39,7 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | HRR3, worst path (dB) | min 35 | 55.4 | 39.9 | 40.0 | 44.7 | 50.4 | `mixer` |
 | HRR7, worst path (dB) | min 35 | 48.9 | 47.5 | 45.7 | 48.4 | 48.5 | `mixer` |
 | supply power while mixing (mW) | max 24 at tt | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 | `mixer` |
-| enable to 1 dB (ns) | max 300 | 168 | 214 | 187 | 166 | 166 | `enable` |
+| enable to 1 dB (ns) | max 300 | 167.6 | 213.6 | 186.9 | 166.2 | 166.4 | `mixer` (its start) |
 | HRR3, worst of 16 mismatch samples, closed form on block runs (dB) | min 30 at tt | 35.9 (sample 1; median 40.1) | | | | | `mismatch` |
 | power-down current (uA) | max 10 at ff_hot | 2.18 | (1.68) | (1.90) | (3.03) | 6.16 | `powerdown` (in brackets: the run of a513133; since, ff_hot and tt only) |
 | bias start-up to 5% (ns) | max 200 | 52 | 66 | 72 | 36 | 42 | `startup` |
@@ -48,6 +49,7 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | highest tap common mode (V) | max 0.3 at ss_hot | | | 0.256 | | | `taps` |
 | tap B/A against design (%) | +-1 | -0.15 | -0.09 | -0.11 | -0.20 | -0.17 | `taps` |
 | tap C/A against design (%) | +-1 | -0.37 | -0.43 | -0.36 | -0.43 | -0.31 | `taps` |
+| tap gain at -30 dBm against -50 dBm, worst tap (dB) | +-0.1 | **-0.30** | **-0.61** | **-0.27** | **-0.34** | **-0.38** | `frontend` (pending) |
 | phases present (0.85 / 1.75 GHz) | min 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | `phasegen` |
 | smallest gap between phases (ps, 0.85 / 1.75 GHz) | min 0 | 27.5 / 26.4 | 22.9 / 22.5 | 36.4 / 40.2 | 20.8 / 20.4 | 24.0 / 23.3 | `phasegen` |
 | even minus odd width (ps, 0.85 / 1.75 GHz) | -10 to +10 | 2.1 / 1.8 | -7.6 / **52.6** | 2.1 / **62.7** | -9.96 / **-10.3** | **-14.3 / -14.3** | `phasegen` (pending) |
@@ -55,7 +57,7 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | clk5 paused 5 us low and 5 us high in RUN: phases out of order | max 0 at ff_hot | | | | | 0 | `pause` |
 | enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.3 / 0.09 | `late_clk5` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | `lna` |
-| in-band IIP3 (dBm) | stretch: min -10 | (-16.3) | not run | not run | not run | not run | `iip3`: the run of a513133; since, `make iip3`, outside CI |
+| in-band IIP3, two tones at -34 dBm each (dBm) | stretch: min -10 | -16.8 | | | | | `iip3` |
 
 The real-number model, the sequencer's benches and the folded NF estimate, same run
 (the model: parameters from this corner's block runs; the noise: an estimate):
@@ -91,11 +93,13 @@ caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults che
 
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
 SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
-same-parity skew at the band's top edge, the model's agreement goal); CI exit 0 after
-73.8 minutes, within the 90-minute budget (`docs/ci-time.md`). Power-down at ff_hot is met
-since the LNA's supply header and the bias core's drain switch (6.16 uA; design
-notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.3 dBm, the falling-edge skew
-and the largest gap between phases at the slow corners.
+same-parity skew at the band's top edge, the taps' compression, the model's agreement
+goal); CI exit 0 after 40.3 minutes, within the 90-minute budget (`docs/ci-time.md`;
+the run of cf889c2 took 73.8 minutes on a slower day's machine). The enable row is read
+from the mixer run since the enable bench, which repeated its start, went [R24].
+Power-down at ff_hot is met since the LNA's supply header and the bias core's drain
+switch (6.16 uA; design notes, "Power-down (R3)"). Stretch rows missed: IIP3 -16.8 dBm,
+the falling-edge skew and the largest gap between phases at the slow corners.
 
 Closed form and cross-checks: the closed form on block runs without mismatch gives
 HRR3 43.7 dB at tt (`make blocks-corners`, schematic core before its extraction was
@@ -130,13 +134,25 @@ prints. In short:
   (35.24 dB), where the taps do not compress; with per-tone gains from a large-signal
   transient of the front end the model comes within 1.33 dB (not landed: its block runs
   do not fit CI's budget; `docs/runs/model-agreement.md`);
-- IIP3 (stretch): -16.3 dBm at tt against -10; its bench runs by `make iip3`, outside
-  CI for the time budget (`iip3_outside_ci`); trade attempts s1-s6 in
-  `docs/runs/iip3-attempts.md` (best -14.23 dBm, not landed: it costs ~4.6 dB of HRR3
-  and leaves 0.31 dB of gain margin at ss_cold);
-- the specification's 30-minute aim for CI: the run takes 73.8 minutes on 8 cores,
-  within the 90-minute budget; its cost is the whole-circuit transients at five
-  corners (`docs/ci-time.md`).
+- the rejection off its one test point (the network, chosen once): the taps compress
+  unequally, so HRR3 at tt is 46.3 dB at -50 dBm, 55.4 at -30, 36.7 at -25 and 23.8
+  at -20 dBm, 34.6 dB at -25 dBm at ss_hot (`make levels`, `docs/runs/levels.md`); the
+  frontend bench's row `tap_compression` (+-0.1 dB at -30 dBm) reads 0.27-0.61 dB;
+  headroom attempts 2-5 on copies of the taps (`docs/runs/headroom-attempts.md`; best:
+  pseudo-differential pairs, 0.05-0.10 dB at four corners, 0.19 at ff_hot) are not
+  landed, as each raises the taps' output resistance and so moves the hold network;
+  one A/C load pair over the band (`make compensate`, `docs/runs/compensate.md`) holds
+  34.5 dB at best on the landed network, 36.0 / 37.7 dB as two settings split at
+  250 MHz; the band study of the best taps: `docs/runs/network-study.md`. The rows at
+  -50 and -25 dBm and at 170 MHz, and the model sweep's rows, come with that network
+  (`network_rows`);
+- IIP3 (stretch): -16.8 dBm at tt against -10, at -34 dBm per tone where IM3 rises
+  2.9 dB per dB (`docs/runs/levels.md`); trade attempts s1-s6 in
+  `docs/runs/iip3-attempts.md` (best -14.23 dBm at -25 dBm per tone, not landed: it
+  costs ~4.6 dB of HRR3 and leaves 0.31 dB of gain margin at ss_cold);
+- the specification's 30-minute aim for CI: the run took 40.3 minutes on 8 cores
+  (73.8 on the day before's machine), within the 90-minute budget; its cost is the
+  whole-circuit transients at five corners (`docs/ci-time.md`).
 
 The closed form is linear (the six-port front end solved by the conversion matrix):
 at tt it gives HRR3 43.5 dB where the -30 dBm transient gives 60.1 dB, because the
@@ -145,7 +161,7 @@ large-signal transients; at EMF 2 mV the transient gives 44.8-45.2 dB (design no
 "The closed form is linear"; `docs/runs/perturb.md`, `docs/runs/perturb_2mv.md`).
 
 Documents: `docs/design-notes.md` (each design failure, its cause and fix),
-`docs/review.md` (the design reviews' findings R1-R21 and what shows each),
+`docs/review.md` (the design reviews' findings R1-R25, R29, R30, R33 and what shows each),
 `docs/ci-time.md` (what CI costs), `docs/tables-gmid.md` and `docs/tables-delay.md`
 (the sizing tables, generated), `docs/runs/` (recorded runs), and
 `docs/npath_core_layout.png` (the drawn core).
@@ -183,8 +199,11 @@ seeds in `MM_SEEDS`, `docs/runs/mismatch-tran.md`), `make model` and `make logic
 real-number model's and the logic bench's Verilator builds), `make model-band` (the
 model over LO 170-350 MHz at every corner, `docs/runs/model-band.md`), `make
 model-mismatch` (the model over mismatch samples `MODEL_SEEDS` at tt,
-`docs/runs/model-mismatch.md`), `make flow` (the sequencer through the stock OpenROAD
-flow). `python3 tools/plots.py` makes the datasheet's plots from recorded runs.
+`docs/runs/model-mismatch.md`), `make compensate` (one A/C load-factor pair for the
+band sweep's block runs, `COMP_HOLD` scales the hold capacitance, `docs/runs/compensate.md`),
+`make levels` (the whole mixer at -50 to -20 dBm, the frontend bench at every corner and
+the iip3 bench at two levels, `docs/runs/levels.md`), `make iip3` (the iip3 bench at tt),
+`make flow` (the sequencer through the stock OpenROAD flow). `python3 tools/plots.py` makes the datasheet's plots from recorded runs.
 
 ## Layout of the project
 
@@ -196,8 +215,8 @@ flow). `python3 tools/plots.py` makes the datasheet's plots from recorded runs.
 | `model/` | the real-number SystemVerilog model (`kabir_fold_model.sv` with `pg_model.sv`, `npath_model.sv` and `rtl/seq.sv`), its mixer bench, the sequencer's logic bench and reset test |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow and its slow/fast timing (`flow/run.py`, `flow/README.md`) |
 | `benches/` | plain ngspice decks: one per bench that signoff runs, and the block runs `blk_*.sp` of the closed form |
-| `kabir/` | measurement (raw reader, FFT figures, post-processors, phase edges), the closed form of the switched network, its block runs, the mismatch bench, the model's parameters and runs (`model.py`), the logic bench (`logic.py`), the NF estimate (`noise.py`) |
+| `kabir/` | measurement (raw reader, FFT figures, post-processors, phase edges), the closed form of the switched network, its block runs, the mismatch bench, the model's parameters and runs (`model.py`), the logic bench (`logic.py`), the NF estimate (`noise.py`), one A/C load pair over a set of block runs (`compensate.py`) |
 | `tests/` | tests of the measurement, model and tool code; `tests/cases/` holds inputs the project wrote; `tests/faults/` the planted faults |
-| `tools/` | table generators, netlist writer, finger merger, cross-check, CI time and results tables |
+| `tools/` | table generators, netlist writer, finger merger, cross-check, CI time and results tables, the level record (`levels.py`), the load-factor check of a copied taps cell (`kcheck.py`) |
 | `signoff/` | the two configurations (`kabir_fold`, kind models; `npath_core`, kind analog), the project's copy of the locked limits, the pending list |
 | `docs/` | the datasheet (`datasheet.md`) and its plots (`plots/`, from `tools/plots.py`), design notes, review table, tables, CI time, recorded runs, the layout's picture |

@@ -48,11 +48,10 @@ rf_in there is the 50 ohm source's EMF).
 ## Results
 
 LO 300 MHz, IF 15 MHz, -30 dBm available, trims 1000, worst of the five paths.
-Transistor figures: one run of `.ci/run` on a clean clone of commit cf889c2
-(docs/ci-time.md; every figure equal to that of the runs of bf34ea5 and 4ab1714, and every
-transistor figure to that of the run of a513133; the
-power-down figures at ss_cold, ss_hot and ff_cold, in brackets, and IIP3 from the run of
-a513133, whose cells are these). Model figures: the model bench (`model`) of the same run, at each corner from that
+Transistor figures: one run of `.ci/run` on a clean clone of commit ea72d8c
+(docs/ci-time.md; every figure that the run of cf889c2 also made equal to it, and every
+transistor figure to that of the run of a513133; the power-down figures at ss_cold,
+ss_hot and ff_cold, in brackets, from the run of a513133, whose cells are these). Model figures: the model bench (`model`) of the same run, at each corner from that
 corner's block runs (the band sweep's LO 300 MHz points, `make model-band`, agree
 within 0.01 dB).
 
@@ -63,7 +62,7 @@ within 0.01 dB).
 | HRR7 (dB) | min 35 | 48.9 | 47.5 | 45.7 | 48.4 | 48.5 | transistors, `mixer` |
 | phase error between paths (deg) | max 5 | 0.13 | 0.31 | 0.32 | 0.02 | 0.09 | transistors, `mixer` |
 | supply power while mixing (mW) | max 24 at tt | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 | transistors, `mixer` |
-| enable, en to basebands within 1 dB (ns) | max 300 | 168 | 214 | 187 | 166 | 166 | transistors, `enable` |
+| enable, en to basebands within 1 dB (ns) | max 300 | 167.6 | 213.6 | 186.9 | 166.2 | 166.4 | transistors, `mixer` (its start) |
 | power-down current (uA) | max 10 at ff_hot | 2.18 | (1.68) | (1.90) | (3.03) | 6.16 | transistors, `powerdown` |
 | HRR3, worst of 16 mismatch samples at tt (dB) | min 30 | 35.9 (sample 1) | | | | | closed form on transistor block runs, `mismatch` |
 | HRR3 (dB), model | min 35 (project row) | 44.92 | 45.75 | 45.26 | 39.80 | 42.74 | model, `model` |
@@ -79,6 +78,7 @@ within 0.01 dB).
 | highest tap output common mode (V) | max 0.3 at ss_hot | | | 0.256 | | | transistors, `taps` |
 | tap B/A gain ratio against 1.7818 (%) | +-1 | -0.15 | -0.09 | -0.11 | -0.20 | -0.17 | transistors, `taps` |
 | tap C/A gain ratio against 1.2368 (%) | +-1 | -0.37 | -0.43 | -0.36 | -0.43 | -0.31 | transistors, `taps` |
+| tap gain at -30 dBm against -50 dBm, worst tap, LO+IF (dB) | +-0.1 (project row) | **-0.30** | **-0.61** | **-0.27** | **-0.34** | **-0.38** | transistors, `frontend` (unmet, pending) |
 | phases present, 0.85 / 1.75 GHz clk5 | 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | 10 / 10 | transistors, `phasegen` |
 | smallest gap between phases (ps) | min 0 | 27.5 / 26.4 | 22.9 / 22.5 | 36.4 / 40.2 | 20.8 / 20.4 | 24.0 / 23.3 | transistors, `phasegen` |
 | even minus odd phase width (ps) | +-10 | 2.1 / 1.8 | -7.6 / **52.6** | 2.1 / **62.7** | -9.96 / **-10.3** | **-14.3 / -14.3** | transistors, `phasegen` (unmet, pending) |
@@ -90,10 +90,25 @@ within 0.01 dB).
 | sequencer routed: DRC violations; slack at slow and fast, 5% derate (ns) | 0; >= 0 | 0; setup +4.15 (slow), hold +0.105 (fast) | | | | | OpenROAD stock flow, `flow` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | transistors, `lna` |
 | NF, DSB (dB) | stretch: max 12 | 8.82 | 7.52 | 9.12 | 8.59 | 10.37 | estimate (12.26 dB SSB at tt): `.noise` of the front end and the switches' thermal noise folded by the conversion matrix, `noise` |
-| in-band IIP3 (dBm) | stretch: min -10 | **-16.3** | not run | not run | not run | not run | transistors, `iip3` (run of a513133; now outside CI, `make iip3`; trade attempts docs/runs/iip3-attempts.md, best -14.23) |
+| in-band IIP3, two tones at -34 dBm each (dBm) | stretch: min -10 | **-16.8** | | | | | transistors, `iip3` (IM3 rising 2.9 dB per dB, docs/runs/levels.md; trade attempts docs/runs/iip3-attempts.md, best -14.23 at -25 dBm per tone) |
 
 Bold: unmet. Each unmet row stands in `signoff/pending` with its attempts and best
 figure (README, "Open items").
+
+### Power by block (transistors)
+
+Each block's supply power in its own bench (the `lna`, `taps` and `startup` benches
+of the CI run of ea72d8c, each block fed by its own source, biased as in the IP);
+the rest is the mixer run's total less these three: the phase generator with its
+switch drivers, and the sequencer (an estimate by difference, not a run of its own).
+
+| block (mW) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LNA (`lna`) | 3.91 | 1.90 | 3.18 | 4.48 | 6.94 |
+| taps (`taps`) | 4.65 | 2.43 | 3.97 | 5.09 | 7.90 |
+| bias (`startup`) | 0.21 | 0.11 | 0.19 | 0.23 | 0.35 |
+| the rest: phase generator, drivers, sequencer (difference) | 3.60 | 2.83 | 2.82 | 4.50 | 4.56 |
+| whole IP while mixing (`mixer`) | 12.37 | 7.28 | 10.16 | 14.31 | 19.75 |
 
 ### Against the input level (transistors)
 
@@ -155,7 +170,7 @@ flops), the sequencer holds BIAS for four clk50 cycles (80 ns: bias start-up 36-
 to 5%), ARM one cycle (the phase generator's ring released), then RUN: clk_en opens
 the phase generator's gate through its own two-flop clk5 synchroniser, ready rises,
 and the phases run within ~8 clk5 periods. The basebands are within 1 dB of their
-final amplitude 166-214 ns after en (transistors, `enable`). A clk5 that starts up to
+final amplitude 166.2-213.6 ns after en (transistors, the `mixer` run's start). A clk5 that starts up to
 2 us after en needs nothing from the host: the basebands settle 8.3 ns after clk5's
 first edge at ff_hot (`late_clk5`). From en falling: one clk50 cycle with the phase
 generator's gate closed (STOP), then OFF: bias, the LNA's supply header and every
@@ -173,7 +188,8 @@ tt). rst_n low takes the sequencer to OFF at once.
   conversion gains (its header says what it leaves out).
 - The closed form and the model are linear: they give the small-signal HRR. At
   -30 dBm the taps compress unequally and the transistor HRR3 at tt is ~10 dB above
-  the small-signal figure (design notes, "The closed form is linear").
+  the small-signal figure, at -25 dBm ~10 dB below it (design notes, "The closed form
+  is linear" and "Rejection against the input level"; docs/runs/levels.md).
 - Not measured: the 5th and 9th harmonic responses (passed by design, left to the RF
   filter), out-of-band blocking, IIP2, the trims' range (every figure is at code
   1000), LO above 350 or below 170 MHz, and the transistor HRR at LOs other than

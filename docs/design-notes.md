@@ -378,6 +378,20 @@ form), the schematic or an extracted layout.
   already compress it ~0.7 dB), IIP3 -16.7 to -16.9 dBm at both levels on every path;
   the -25 dBm tones of the committed bench gave -16.3 dBm.
 
+- **One compensation over the band does not hold on the landed network.** `make
+  compensate` (kabir.compensate, docs/runs/compensate.md; closed form on block runs at
+  LO 170, 250, 300, 350 MHz at the five corners): the best single A/C pair gives 34.5
+  dB (33.8 on a copy's own block runs), bound by ff 170 MHz (a 0.31-0.33) against ss
+  350 MHz (the phase edges, 12-17 ps rms: the phase generator's limit, not the
+  loads); two settings split at 250 MHz give 36.0 and 37.7 dB; a hold capacitance
+  x0.8 or x1.25 does not help (x1.25 also drops the slow corners' pole below 2.3 IF).
+  On headroom attempt 5's taps (output resistance ~1.6x) one pair gives 39.0 dB
+  without the 350 MHz slow corners, but the slow corners' pole falls to 17-20 MHz;
+  with C_hold x0.7 the corner spread of a (2.2x at 170 MHz) takes kc to the cell's
+  bound and 35.3 dB (docs/runs/network-study.md). Open: the network needs a hold factor
+  whose corner spread is small (R_on, R_th and C_hold each hold over the corners),
+  chosen with the pole; then, if one pair still misses, a band-selected setting.
+
 ## phasegen
 
 - **Gate overlap at the band edge.** With the first driver and gate sizes, the
