@@ -134,7 +134,7 @@ def csv_text(rows: list) -> str:
 
 def record(folder: str, rows: list | None = None) -> str:
     lines = ["# Rejection and gain against the input level; the taps' compression; the IM3 slope", "",
-             "Written by `python3 tools/levels.py` from the runs of `make levels` (signoff sim of the "
+             "Written by `python3 tools/levels.py` from `signoff sim` runs with the commands of `make levels` (the "
              "project's benches, the drawn core's merged extraction in every whole-circuit run): "
              "the mixer bench at tt at four EMFs and at ss_hot at -25 dBm (LO 300 MHz, IF 15 MHz, each tone "
              "alone at the level given), the frontend bench at every corner, the iip3 bench at tt at two tone "

@@ -23,7 +23,7 @@ Trans. Circuits and Systems I, 2024), sections II-III, without its calibration.
 
 Figures of the whole circuit on transistors, each from one run of `.ci/run` (`signoff
 run signoff/npath_core.toml`, then `signoff run signoff/kabir_fold.toml`) in a clean
-clone of commit ea72d8c (2026-12-22, a fresh Python virtual environment first on PATH;
+clone of commit 6e43669 (2026-12-22, a fresh Python virtual environment first on PATH;
 every figure in the tables below that the run of cf889c2 also made is equal to it, and
 every transistor figure to that of the run of a513133), its folder
 build/signoff/kabir_fold/spec/BENCH/CORNER. Every block is its schematic but
@@ -94,7 +94,7 @@ caught by lvs; the tap-B fault by the taps bench's B/A row (the run's faults che
 The run's verdicts: `npath_core` SIGNOFF OPEN (`hold_a` pending), `kabir_fold`
 SIGNOFF OPEN: every failed item stands in `signoff/pending` (even/odd width and
 same-parity skew at the band's top edge, the taps' compression, the model's agreement
-goal); CI exit 0 after 40.3 minutes, within the 90-minute budget (`docs/ci-time.md`;
+goal); CI exit 0 after 38.5 minutes, within the 90-minute budget (`docs/ci-time.md`;
 the run of cf889c2 took 73.8 minutes on a slower day's machine). The enable row is read
 from the mixer run since the enable bench, which repeated its start, went [R24].
 Power-down at ff_hot is met since the LNA's supply header and the bias core's drain
@@ -150,7 +150,7 @@ prints. In short:
   2.9 dB per dB (`docs/runs/levels.md`); trade attempts s1-s6 in
   `docs/runs/iip3-attempts.md` (best -14.23 dBm at -25 dBm per tone, not landed: it
   costs ~4.6 dB of HRR3 and leaves 0.31 dB of gain margin at ss_cold);
-- the specification's 30-minute aim for CI: the run took 40.3 minutes on 8 cores
+- the specification's 30-minute aim for CI: the run took 38.5 minutes on 8 cores
   (73.8 on the day before's machine), within the 90-minute budget; its cost is the
   whole-circuit transients at five corners (`docs/ci-time.md`).
 

@@ -1,22 +1,24 @@
 # CI time
 
-What one `.ci/run` costs, from a whole run in a clean clone of commit ea72d8c on this
-8-core machine (2026-12-22, 03:36:12-04:16:31 UTC, a fresh Python virtual environment
+What one `.ci/run` costs, from a whole run in a clean clone of commit 6e43669 on this
+8-core machine (2026-12-22, 04:26:02-05:04:34 UTC, a fresh Python virtual environment
 without the project's packages first on PATH, HOME empty, TERM unset, CI=true, the
-shared documents beside the clone, nothing else running): **40.3 minutes wall** (2419
+shared documents beside the clone, nothing else running): **38.5 minutes wall** (2312
 s, exit 0; `npath_core` and `kabir_fold` SIGNOFF OPEN, every failure in
 `signoff/pending`; 375 Python tests passed, 1 xfailed; 3 of 3 kabir_fold faults and the
-drawn core's fault caught). That is within the 90-minute budget, 50 minutes to spare.
-The set-up built from a Python without the project's packages: the install ran first
-and every build step that runs the project's Python waited for it [R22].
+drawn core's fault caught; every row's figure equal to that of the run of ea72d8c but
+the taps' compression at ss_cold, -0.6075 against -0.6076 dB, after the frontend deck's
+solver change). That is within the 90-minute budget, 51 minutes to spare. The set-up
+built from a Python without the project's packages: the install ran first and every
+build step that runs the project's Python waited for it [R22].
 
 | phase | from | to | minutes |
 |---|---|---|---|
-| set-up (`make -j4 setup`: the packages, then synthesis, drawn core, the two Verilator builds side by side) | 03:36:12 | 03:37:00 | 0.8 |
-| `signoff run signoff/npath_core.toml` | 03:37:00 | 03:37:14 | 0.2 |
-| `signoff run signoff/kabir_fold.toml`: rows | 03:37:15 | 04:14:50 | 37.6 |
-| `signoff run signoff/kabir_fold.toml`: faults | 04:14:51 | 04:16:31 | 1.7 |
-| Python tests (`pytest`, beside the signoff runs: `make -j2 check`) | 03:37:00 | ~03:41:53 | 4.9 |
+| set-up (`make -j4 setup`: the packages, then synthesis, drawn core, the two Verilator builds side by side) | 04:26:02 | 04:26:48 | 0.8 |
+| `signoff run signoff/npath_core.toml` | 04:26:48 | 04:27:01 | 0.2 |
+| `signoff run signoff/kabir_fold.toml`: rows | 04:27:03 | 05:02:21 | 35.3 |
+| `signoff run signoff/kabir_fold.toml`: faults | 05:02:22 | 05:04:34 | 2.2 |
+| Python tests (`pytest`, beside the signoff runs: `make -j2 check`) | 04:26:48 | ~04:31:30 | 4.7 |
 
 The rows' runs (`python3 tools/ci_time.py build/signoff/kabir_fold` on that run; a
 run's wall time is the span of its run folder's files; signoff ran eight at a time,
@@ -24,35 +26,40 @@ one ngspice thread each, so these are CPU-minutes within a few percent):
 
 | bench | runs | minutes per run (least, most) | minutes, all runs | |
 |---|---|---|---|---|
-| mixer | 5 | 23.5, 37.6 | 154.3 | |
-| mismatch | 16 | 1.6, 2.1 | 30.0 | |
-| phasegen | 10 | 1.1, 2.3 | 16.3 | |
-| iip3 | 1 | 15.4, 15.4 | 15.4 | |
-| late_clk5 | 1 | 15.3, 15.3 | 15.3 | |
-| model | 5 | 1.4, 2.0 | 8.7 | |
-| powerdown | 2 | 3.5, 4.6 | 8.1 | |
-| frontend | 5 | 1.1, 1.4 | 6.2 | |
-| pause | 1 | 5.5, 5.5 | 5.5 | |
-| noise | 5 | 0.6, 1.1 | 4.5 | |
-| startup | 5 | 0.5, 0.7 | 2.8 | |
-| flow | 1 | 1.0, 1.0 | 1.0 | |
+| mixer | 5 | 21.0, 35.3 | 140.7 | |
+| mismatch | 16 | 1.3, 1.9 | 25.5 | |
+| phasegen | 10 | 1.0, 2.2 | 15.8 | |
+| late_clk5 | 1 | 14.3, 14.3 | 14.3 | |
+| iip3 | 1 | 14.0, 14.0 | 14.0 | |
+| model | 5 | 1.3, 2.0 | 8.8 | |
+| powerdown | 2 | 3.4, 3.6 | 7.0 | |
+| frontend | 5 | 1.0, 1.3 | 5.8 | |
+| pause | 1 | 5.1, 5.1 | 5.1 | |
+| noise | 5 | 0.6, 1.1 | 4.2 | |
+| startup | 5 | 0.4, 0.4 | 2.1 | |
+| flow | 1 | 0.9, 0.9 | 0.9 | |
 | taps | 5 | 0.0, 0.0 | 0.1 | |
 | logic | 1 | 0.1, 0.1 | 0.1 | |
 | lna | 5 | 0.0, 0.0 | 0.1 | |
-| all | 68 | | 268.5 | span 37.6 min |
+| all | 68 | | 244.6 | span 35.3 min |
+
+The run of ea72d8c an hour earlier (40.3 minutes wall, rows 37.6, faults 1.7, tests
+4.9; 268.5 CPU-minutes: mixer 23.5-37.6 minutes a run, mismatch 1.6-2.1, iip3 15.4,
+frontend 6.2) differs from this one only in the frontend deck's solver and in
+documents.
 
 What changed against the run of cf889c2 (73.8 minutes, 509.7 CPU-minutes; its table
 below): the enable bench is gone (87.1 CPU-minutes there; the locked enable row reads
-the mixer run's `settle_ns` [R24]); the frontend bench (6.2) and the iip3 bench at -34
-dBm per tone (15.4) came in. Every bench that both runs have ran ~1.7x faster per run
-on this day's machine, with the same decks and circuit (mixer 23.5-37.6 against
-40.0-65.0 minutes, mismatch samples 1.6-2.1 against 2.8-3.5, phasegen 1.1-2.3 against
+the mixer run's `settle_ns` [R24]); the frontend bench (5.8) and the iip3 bench at -34
+dBm per tone (14.0) came in. Every bench that both runs have ran ~1.8x faster per run
+on this day's machine, with the same decks and circuit (mixer 21.0-35.3 against
+40.0-65.0 minutes, mismatch samples 1.3-1.9 against 2.8-3.5, phasegen 1.0-2.2 against
 2.0-4.3): the machine, not the project, made that difference. At cf889c2's rate this
-run's benches would take ~460 CPU-minutes, ~65-70 minutes wall (an estimate from the
-two tables, not a run). The five mixers start first and set the span (37.6 minutes,
-ss_cold's). After this run the frontend deck's solver moved from reltol 1e-4 to the
-default 1e-3 (its operating point had needed ngspice's transient fallback; the figures
-agree within 0.001 dB at every corner, `signoff sim` of the bench).
+run's benches would take ~440 CPU-minutes, ~65-70 minutes wall (an estimate from the
+two tables, not a run). The five mixers start first and set the span (35.3 minutes,
+ss_cold's). Between the two runs of the day the frontend deck's solver moved from
+reltol 1e-4 to the default 1e-3 (its operating point had needed ngspice's transient
+fallback at every corner; with 1e-3 it converges).
 
 Taken out of CI for the budget: powerdown at the three corners other than ff_hot and
 tt (stretch row), the per-sample transient of the mismatch bench (`make
@@ -81,7 +88,8 @@ Earlier runs:
 | 4a28bd6 | this machine, clean clone | stopped at 53 min | the same flow failure, seen in its run folder | as above |
 | bf34ea5 | this machine, clean clone | 76.5 | exit 0, both SIGNOFF OPEN (rows 71.6, faults 3.5 min) | documents and a Makefile comment |
 | cf889c2 | this machine, clean clone | 73.8 | exit 0, both SIGNOFF OPEN | the enable row from the mixer run, the frontend bench, iip3 at -34 dBm in CI, the set-up's Python first |
-| ea72d8c | this machine, clean clone, fresh virtual environment | 40.3 | exit 0, both SIGNOFF OPEN | |
+| ea72d8c | this machine, clean clone, fresh virtual environment | 40.3 | exit 0, both SIGNOFF OPEN | the frontend deck at reltol 1e-3, documents |
+| 6e43669 | this machine, clean clone, fresh virtual environment | 38.5 | exit 0, both SIGNOFF OPEN | |
 
 The run of 4ab1714 ran beside four transients of the front end for its first ~15
 minutes; the runs of bf34ea5 and cf889c2 ran alone, and their runs took less time (mixer

@@ -48,7 +48,7 @@ rf_in there is the 50 ohm source's EMF).
 ## Results
 
 LO 300 MHz, IF 15 MHz, -30 dBm available, trims 1000, worst of the five paths.
-Transistor figures: one run of `.ci/run` on a clean clone of commit ea72d8c
+Transistor figures: one run of `.ci/run` on a clean clone of commit 6e43669
 (docs/ci-time.md; every figure that the run of cf889c2 also made equal to it, and every
 transistor figure to that of the run of a513133; the power-down figures at ss_cold,
 ss_hot and ff_cold, in brackets, from the run of a513133, whose cells are these). Model figures: the model bench (`model`) of the same run, at each corner from that
@@ -98,7 +98,7 @@ figure (README, "Open items").
 ### Power by block (transistors)
 
 Each block's supply power in its own bench (the `lna`, `taps` and `startup` benches
-of the CI run of ea72d8c, each block fed by its own source, biased as in the IP);
+of the CI run of 6e43669, each block fed by its own source, biased as in the IP);
 the rest is the mixer run's total less these three: the phase generator with its
 switch drivers, and the sequencer (an estimate by difference, not a run of its own).
 
