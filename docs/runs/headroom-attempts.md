@@ -111,3 +111,9 @@ the LNA outputs' common mode reaches the tap outputs), the enable and start-up b
 (the gates now recover after enable through the replica diodes), noise; the output
 resistance is ~1.6x the landed cell's, so the hold network follows it (the band study
 of this cell: docs/runs/compensate.md).
+
+Attempt 5 on the whole mixer (a copy, with the load factors the band study chose for
+it; docs/runs/network-study.md, "A transistor check of one candidate"): HRR3 at tt 44.4,
+43.2 and 41.0 dB at -50, -30 and -25 dBm, flat with the level, but 32.2 dB at ss_cold
+and 34.3 at ss_hot at -30 dBm (every path alike: a weight error at the slow corners,
+not found yet), gain 11.6 dB at ss_cold, enable 253 ns there.

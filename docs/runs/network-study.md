@@ -58,3 +58,36 @@ model (13.43 dB at ss_cold 300 MHz there), to 11.97 dB at 350 MHz ss_cold.
   whose conductance does not follow the corner, or the output resistance set by the
   loads alone) is the next thing to try, with C_hold chosen for the pole and the
   compensation over the band, before a band-selected setting.
+
+## A transistor check of one candidate
+
+The same copy with the load factors that the one-pair solve on the 20 points chose at
+C_hold x1 (ka 1.0250, kc 1.2530), the drawn core as committed: the whole mixer bench
+(`signoff sim signoff/kabir_fold.toml mixer --corner C --at emf=E` in that copy;
+transistors, extracted core), 2026-12-22. Per path 0-4:
+
+| corner | level (dBm) | gain (dB) | HRR3 (dB) | HRR7 (dB) | enable to 1 dB (ns) |
+|---|---|---|---|---|---|
+| tt | -50 | 14.22 / 14.24 / 14.22 / 14.24 / 14.24 | 44.5 / 46.4 / 44.4 / 45.8 / 45.3 | 47.2 / 46.0 / 46.8 / 46.0 / 47.1 | 211.6 |
+| tt | -30 | 14.12 / 14.15 / 14.12 / 14.15 / 14.15 | 43.3 / 45.0 / 43.2 / 44.4 / 44.1 | 46.9 / 45.7 / 46.6 / 45.8 / 46.8 | 208.7 |
+| tt | -25 | 13.90 / 13.92 / 13.90 / 13.92 / 13.92 | 41.0 / 42.0 / 41.2 / 41.6 / 41.4 | 46.3 / 45.4 / 45.9 / 45.3 / 46.2 | 207.2 |
+| ss_cold | -30 | 11.70 / 11.81 / 11.63 / 11.77 / 11.73 | 33.5 / 33.7 / 32.2 / 34.0 / 34.1 | 39.8 / 41.9 / 41.4 / 39.8 / 41.5 | 253.2 |
+| ss_cold | -25 | 10.98 / 11.08 / 10.96 / 11.03 / 11.05 | 29.5 / 29.8 / 28.8 / 29.9 / 30.1 | 38.6 / 40.6 / 39.8 / 38.4 / 40.2 | 238.8 |
+| ss_hot | -30 | 12.15 / 12.18 / 12.12 / 12.17 / 12.16 | 35.1 / 35.8 / 34.3 / 34.9 / 35.8 | 40.4 / 42.0 / 42.2 / 40.9 / 42.0 | 185.0 |
+| ss_hot | -25 | 11.66 / 11.68 / 11.63 / 11.67 / 11.67 | 32.1 / 33.0 / 31.9 / 32.3 / 33.3 | 39.6 / 41.1 / 41.2 / 39.9 / 41.3 | 183.3 |
+| ff_cold | -30 | 15.07 (every path) | 47.6 / 48.1 / 47.4 / 48.5 / 47.7 | 51.0 / 50.7 / 51.8 / 50.7 / 51.3 | 186.3 |
+| ff_cold | -25 | 14.91 / 14.91 / 14.91 / 14.91 / 14.92 | 46.3 / 46.6 / 46.1 / 47.0 / 46.5 | 50.6 / 50.5 / 51.0 / 50.5 / 50.7 | 186.2 |
+
+- At tt and ff_cold the rejection now holds over the level: HRR3 44.4, 43.2, 41.0 dB at
+  -50, -30, -25 dBm at tt (the landed design: 46.3, 55.4, 36.7), the gain 0.3 dB
+  compressed at -25 dBm (the landed design: 0.8). The equal compression works.
+- At the slow corners it fails: HRR3 32.2 dB at ss_cold and 34.3 at ss_hot at -30 dBm,
+  below the locked 35 dB, and ~29-32 at -25 dBm; the gain falls to 11.6 dB at ss_cold
+  (12.59 landed). The HRR3 is alike on every path (within 2 dB), so it is a tap weight
+  error, not the edges; the closed form on this cell's block runs with the relative
+  factors said 48.0 dB at ss_cold and 46.8 at ss_hot at 300 MHz. Not found yet; two
+  candidates to test next: the slow start (enable to 1 dB 253 ns at ss_cold against
+  214 landed: the tap gates now recover through the replica diodes, and A and C are
+  biased from i_tu, B from i_tc, so the weights may still move in the measurement
+  windows), and the relative-factor approximation on these taps at the slow corners
+  (checked only on the landed taps). Not landed.
