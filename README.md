@@ -143,7 +143,9 @@ prints. In short:
   landed, as each raises the taps' output resistance and so moves the hold network;
   one A/C load pair over the band (`make compensate`, `docs/runs/compensate.md`) holds
   34.5 dB at best on the landed network, 36.0 / 37.7 dB as two settings split at
-  250 MHz; the band study of the best taps: `docs/runs/network-study.md`. The rows at
+  250 MHz; the band study of the best taps, and their whole-mixer check (HRR3 41-44 dB
+  from -50 to -25 dBm at tt, but 32.2 dB at ss_cold: a weight error at the slow corners
+  not found yet): `docs/runs/network-study.md`. The rows at
   -50 and -25 dBm and at 170 MHz, and the model sweep's rows, come with that network
   (`network_rows`);
 - IIP3 (stretch): -16.8 dBm at tt against -10, at -34 dBm per tone where IM3 rises
