@@ -87,6 +87,14 @@ form), the schematic or an extracted layout.
   over the last 20 ns of the LO+IF tone, 330-350 ns); at tt -30 dBm it reads 167.6 ns,
   as the enable bench did (167.6 ns in the CI run of cf889c2) (`make levels`).
 
+- **The frontend bench's operating point needed ngspice's transient fallback.** At
+  reltol 1e-4 gmin and source stepping failed at every corner and the transient
+  operating point stood in (signoff's note on the CI run of ea72d8c). Cause: the
+  tighter tolerance, not the circuit (the taps bench, the same circuit at the default
+  tolerance, converges). Fix: the default reltol 1e-3 with the 10 ps step cap; the
+  operating point converges at every corner and the figures agree within 0.001 dB
+  (`signoff sim` of the bench at each corner; the CI run of 6e43669).
+
 ## npath_core
 
 - **Hold order (R6), first core run.** The core with ideal, equal-impedance tap
