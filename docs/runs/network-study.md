@@ -90,4 +90,13 @@ transistors, extracted core), 2026-12-22. Per path 0-4:
   214 landed: the tap gates now recover through the replica diodes, and A and C are
   biased from i_tu, B from i_tc, so the weights may still move in the measurement
   windows), and the relative-factor approximation on these taps at the slow corners
-  (checked only on the landed taps). Not landed.
+  (checked only on the landed taps). Against the transistors the relative-factor
+  closed form reads 43.5 dB at tt 300 MHz (transistors 43.2 at -30 dBm), 40.9 at ff_cold
+  (47.4) and 48.0 at ss_cold (32.2): far off at the extreme corners on these taps. The
+  taps bench of the same copy (`signoff sim ... taps`) gives open-line ratios that hold
+  over the corners (B/A 1.585-1.596, C/A 1.218-1.221 at tt, ss_cold, ss_hot, ff_cold,
+  315 MHz), so the weight error lies in the switched network's weighting (R_th
+  against R_on: A's output resistance 663 ohm at ss_cold, 472 at ff_cold) or in the
+  start, not in the taps' gains. Next: the block runs of this cell itself at the
+  slow corners (as `tools/kcheck.py` does), and the tap gate nodes through the start.
+  Not landed.
