@@ -598,7 +598,7 @@ def tran_figures(folder: str, f_lo: float, f_if: float, emf: float = 0.02) -> di
     check_op(_read(folder, "blk_tran_op.raw"), PHASES, "transient op")
     vecs = _read(folder, "blk_tran.raw")
     try:
-        return dict(post.mixer(vecs, f_lo, f_if, emf))
+        return dict(post.mixer(vecs, f_lo, f_if, emf, enable=False))
     except (post.PostError, ValueError) as e:
         raise BlockError(f"transient in {folder}: {e}") from None
 

@@ -127,8 +127,11 @@ def tone_windows(vecs: dict, lo: float, f_if: float, tones=TONES, t_ph: float | 
     return X, starts
 
 
-def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, float]]:
-    """phase_err_deg, cg_db, hrr3_db, hrr7_db, pdc_mw (and the worst paths)."""
+def mixer(vecs: dict, lo: float, f_if: float, emf: float, enable: bool = True) -> list[tuple[str, float]]:
+    """phase_err_deg, cg_db, hrr3_db, hrr7_db, pdc_mw (and the worst paths), and with
+    `enable` settle_ns: the mixer bench's start is the enable. A run that starts from
+    an operating point with no en (the analog-level transient, benches/blk_tran.sp)
+    passes enable=False."""
     X, starts = tone_windows(vecs, lo, f_if)
     t = vector(vecs, "time")
     period = 1.0 / f_if
@@ -142,14 +145,17 @@ def mixer(vecs: dict, lo: float, f_if: float, emf: float) -> list[tuple[str, flo
         raise PostError(str(e)) from None
     if not p > 0:
         raise PostError(f"supply power {p:g} W is not positive: idd must be the current into the IP")
-    settle, _, _ = mixer_settle(vecs, lo)
-    return [
+    figs = [
         ("phase_err_deg", perr),
         ("cg_db", cg),
         ("hrr3_db", h3),
         ("hrr7_db", h7),
         ("pdc_mw", p * 1e3),
-        ("settle_ns", settle * 1e9),
+    ]
+    if enable:
+        settle, _, _ = mixer_settle(vecs, lo)
+        figs.append(("settle_ns", settle * 1e9))
+    return figs + [
         ("worst_path_phase", k_perr),
         ("worst_path_cg", k_cg),
         ("worst_path_hrr3", k_h3),

@@ -444,6 +444,22 @@ def test_transient_op_checked(tmp_path):
         blocks.tran_figures(str(tmp_path), LO, IF)
 
 
+def test_transient_figures_without_en(tmp_path):
+    """The analog-level transient starts from an operating point and has no en: its figures
+    are the mixer bench's without settle_ns (known answer: mixer_case's HRR3 and gain)."""
+    from conftest import mixer_case
+
+    op = {"v(vdd)": np.array([1.2]), **{f"v({p})": np.array([0.0]) for p in blocks.PHASES}}
+    write_raw(str(tmp_path / "blk_tran_op.raw"), op)
+    vec, expect = mixer_case()
+    del vec["en"]
+    write_raw(str(tmp_path / "blk_tran.raw"), vec)
+    figs = blocks.tran_figures(str(tmp_path), LO, IF)
+    assert figs["hrr3_db"] == pytest.approx(expect["hrr3_db"], abs=0.02)
+    assert figs["cg_db"] == pytest.approx(expect["cg_db"], abs=0.01)
+    assert "settle_ns" not in figs
+
+
 # ---- tools/crosscheck.py: the transistor figures and the taps' factors --------------------
 
 import sys  # noqa: E402

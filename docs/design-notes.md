@@ -86,6 +86,12 @@ form), the schematic or an extracted layout.
   locked enable row now reads the mixer run's `settle_ns` (kabir.post: the final value
   over the last 20 ns of the LO+IF tone, 330-350 ns); at tt -30 dBm it reads 167.6 ns,
   as the enable bench did (167.6 ns in the CI run of cf889c2) (`make levels`).
+- **The enable figure broke the analog-level transient's post.** With `settle_ns` in
+  `kabir.post.mixer`, kabir.blocks.tran_figures (the cross-checks' transistor side,
+  `make perturb`) stopped on "missing vector 'en'": benches/blk_tran.sp starts from an
+  operating point and has no en (seen on a copy's ss_cold run, 2026-12-22; CI does not
+  run it). Fix: `mixer(..., enable=False)` for that run, which has no start to time;
+  test `test_transient_figures_without_en`.
 
 - **The frontend bench's operating point needed ngspice's transient fallback.** At
   reltol 1e-4 gmin and source stepping failed at every corner and the transient

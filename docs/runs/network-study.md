@@ -85,18 +85,16 @@ transistors, extracted core), 2026-12-22. Per path 0-4:
   below the locked 35 dB, and ~29-32 at -25 dBm; the gain falls to 11.6 dB at ss_cold
   (12.59 landed). The HRR3 is alike on every path (within 2 dB), so it is a tap weight
   error, not the edges; the closed form on this cell's block runs with the relative
-  factors said 48.0 dB at ss_cold and 46.8 at ss_hot at 300 MHz. Not found yet; two
-  candidates to test next: the slow start (enable to 1 dB 253 ns at ss_cold against
-  214 landed: the tap gates now recover through the replica diodes, and A and C are
-  biased from i_tu, B from i_tc, so the weights may still move in the measurement
-  windows), and the relative-factor approximation on these taps at the slow corners
-  (checked only on the landed taps). Against the transistors the relative-factor
-  closed form reads 43.5 dB at tt 300 MHz (transistors 43.2 at -30 dBm), 40.9 at ff_cold
-  (47.4) and 48.0 at ss_cold (32.2): far off at the extreme corners on these taps. The
-  taps bench of the same copy (`signoff sim ... taps`) gives open-line ratios that hold
-  over the corners (B/A 1.585-1.596, C/A 1.218-1.221 at tt, ss_cold, ss_hot, ff_cold,
-  315 MHz), so the weight error lies in the switched network's weighting (R_th
-  against R_on: A's output resistance 663 ohm at ss_cold, 472 at ff_cold) or in the
-  start, not in the taps' gains. Next: the block runs of this cell itself at the
-  slow corners (as `tools/kcheck.py` does), and the tap gate nodes through the start.
-  Not landed.
+  factors said 48.0 dB at ss_cold and 46.8 at ss_hot at 300 MHz. Not found yet. Two
+  checks in the same copy (a scratch script calling kabir.blocks at 300 MHz):
+  - not the start: the analog-level transient from a checked operating point (taps
+    settled before the tone, `benches/blk_tran.sp`, 20 mV) gives the same, HRR3 32.0
+    dB at ss_cold and 34.3 at ss_hot (per path 32.0-34.9 and 34.3-36.3);
+  - not only the relative-factor approximation: the closed form on this cell's own block
+    runs gives 37.3 dB at ss_cold and 41.4 at ss_hot (per path 37.3-39.9, 41.4-44.7),
+    nearer than the relative factors' 48.0 / 46.8 but still 5-7 dB above the
+    transistors. The taps bench of the copy (`signoff sim ... taps`) gives open-line
+    ratios that hold over the corners (B/A 1.585-1.596, C/A 1.218-1.221 at tt, ss_cold,
+    ss_hot, ff_cold, 315 MHz); A's output resistance is 663 ohm at ss_cold and 472 at
+    ff_cold. So the closed form misses something of these taps in the switched network
+    at the slow corners (at tt it reads 43.5 against the transistors' 43.2). Not landed.
