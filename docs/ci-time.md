@@ -43,7 +43,10 @@ one ngspice thread each, so these are CPU-minutes within a few percent):
 | lna | 5 | 0.0, 0.0 | 0.1 | |
 | all | 68 | | 244.6 | span 35.3 min |
 
-The run of ea72d8c an hour earlier (40.3 minutes wall, rows 37.6, faults 1.7, tests
+The run of 9095189 after it (06:06:11-06:43:44 UTC, the same set-up; its only code
+change against 6e43669 is kabir.blocks.tran_figures, which CI does not run) took 37.6
+minutes wall, exit 0, both SIGNOFF OPEN, 376 Python tests passed and 1 xfailed, every
+row's figure equal to this run's. The run of ea72d8c an hour earlier (40.3 minutes wall, rows 37.6, faults 1.7, tests
 4.9; 268.5 CPU-minutes: mixer 23.5-37.6 minutes a run, mismatch 1.6-2.1, iip3 15.4,
 frontend 6.2) differs from this one only in the frontend deck's solver and in
 documents.
@@ -89,7 +92,8 @@ Earlier runs:
 | bf34ea5 | this machine, clean clone | 76.5 | exit 0, both SIGNOFF OPEN (rows 71.6, faults 3.5 min) | documents and a Makefile comment |
 | cf889c2 | this machine, clean clone | 73.8 | exit 0, both SIGNOFF OPEN | the enable row from the mixer run, the frontend bench, iip3 at -34 dBm in CI, the set-up's Python first |
 | ea72d8c | this machine, clean clone, fresh virtual environment | 40.3 | exit 0, both SIGNOFF OPEN | the frontend deck at reltol 1e-3, documents |
-| 6e43669 | this machine, clean clone, fresh virtual environment | 38.5 | exit 0, both SIGNOFF OPEN | |
+| 6e43669 | this machine, clean clone, fresh virtual environment | 38.5 | exit 0, both SIGNOFF OPEN | kabir.blocks.tran_figures without the enable time (not run by CI), documents |
+| 9095189 | this machine, clean clone, fresh virtual environment | 37.6 (2253 s) | exit 0, both SIGNOFF OPEN; 376 tests passed, 1 xfailed | documents |
 
 The run of 4ab1714 ran beside four transients of the front end for its first ~15
 minutes; the runs of bf34ea5 and cf889c2 ran alone, and their runs took less time (mixer
