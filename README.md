@@ -54,7 +54,7 @@ from 50 ohm, default trims; "worst" is the worst of the five paths.
 | smallest gap between phases (ps, 0.85 / 1.75 GHz) | min 0 | 27.5 / 26.4 | 22.9 / 22.5 | 36.4 / 40.2 | 20.8 / 20.4 | 24.0 / 23.3 | `phasegen` |
 | even minus odd width (ps, 0.85 / 1.75 GHz) | -10 to +10 | 2.1 / 1.8 | -7.6 / **52.6** | 2.1 / **62.7** | -9.96 / **-10.3** | **-14.3 / -14.3** | `phasegen` (pending) |
 | same-parity skew (ps, 0.85 / 1.75 GHz) | max 1 | 0.67 / 0.71 | 0.99 / **4.20** | **1.06 / 5.81** | 0.44 / 0.44 | 0.51 / 0.51 | `phasegen` (pending) |
-| clk5 paused 5 us low and 5 us high in RUN: phases out of order | max 0 at ff_hot | | | | | 0 | `pause` |
+| clk5 paused 5 us low and 5 us high in RUN: phases out of order after each restart | max 0 at ff_hot | | | | | 0 | `pause` |
 | enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | max 300 / max 5 at ff_hot | | | | | 8.3 / 0.09 | `late_clk5` |
 | LNA gain, 315 MHz (dB) | stretch: min 17 | 19.6 | 18.6 | 18.9 | 20.0 | 19.9 | `lna` |
 | in-band IIP3, two tones at -34 dBm each (dBm) | stretch: min -10 | -16.8 | | | | | `iip3` |
@@ -76,9 +76,10 @@ The model against the closed form on one parameter set: gain within 0.02 dB, HRR
 HRR7 within 0.2 dB (`tests/test_model.py`); over the band and corners, within 0.2 dB
 at every one of 25 points (`make model-band`, `docs/runs/model-band.md`: HRR3
 32.2-46.8 dB over LO 170-350 MHz, below 35 dB at the band's low end at the fast
-corners); over 24 mismatch samples at tt within 0.25 dB (`make model-mismatch`,
-worst 35.79 dB). Logic bench: 0 failures in 37733 checks; reset test: 0 unknown
-outputs in 120 samples. The planted faults: the tap-C fault (kc = ka) takes the model's
+corners and, on transistors, at 350 MHz at the slow corners); over 24 mismatch
+samples at tt within 0.25 dB (`make model-mismatch`, worst 35.79 dB). Logic bench: 0
+failures in 37733 checks; reset test: 0 unknown outputs in 120 samples.
+The planted faults: the tap-C fault (kc = ka) takes the model's
 HRR3 to 33.85 dB at tt, caught by `model_hrr3_tt` (32.8-34.1 dB over the five corners
 in the run of 4ab1714, when it aimed at `model_hrr3`), the BIAS fault gives the logic bench 101
 failures, the tap-B fault fails the B/A row, the layout fault lvs. The datasheet

@@ -83,7 +83,7 @@ within 0.01 dB).
 | smallest gap between phases (ps) | min 0 | 27.5 / 26.4 | 22.9 / 22.5 | 36.4 / 40.2 | 20.8 / 20.4 | 24.0 / 23.3 | transistors, `phasegen` |
 | even minus odd phase width (ps) | +-10 | 2.1 / 1.8 | -7.6 / **52.6** | 2.1 / **62.7** | -9.96 / **-10.3** | **-14.3 / -14.3** | transistors, `phasegen` (unmet, pending) |
 | same-parity edge skew (ps) | max 1 | 0.67 / 0.71 | 0.99 / **4.20** | **1.06 / 5.81** | 0.44 / 0.44 | 0.51 / 0.51 | transistors, `phasegen` (unmet, pending) |
-| clk5 held 5 us low and 5 us high in RUN: phases out of order | 0 at ff_hot | | | | | 0 | transistors, `pause` |
+| clk5 held 5 us low and 5 us high in RUN: phases out of order after each restart | 0 at ff_hot | | | | | 0 | transistors, `pause` |
 | enable with clk5 2 us late: settle from clk5 (ns) / phase error (deg) | 300 / 5 at ff_hot | | | | | 8.3 / 0.09 | transistors, `late_clk5` |
 | hold factor a = T_slot / tau of the drawn core | 0.09-0.15 | 0.109 | **0.079** | **0.083** | 0.131 | 0.127 | extracted core, `npath_core` (unmet, pending) |
 | sequencer logic bench failures / outputs unknown after reset | 0 / 0 | 0 / 0 | | | | | model (seq RTL) and Icarus on the seq netlist, `logic` |
@@ -143,9 +143,10 @@ over the band. HRR7 is at least 41.4 dB. HRR3 holds 35 dB from 250 to 300 MHz at
 corner, and falls below it at the band's low end at the fast corners (32.2 dB at
 ff_cold and 34.0 dB at ff_hot at 170 MHz, 34.3 dB at ff_cold at 200 MHz): the A/C load
 compensation [R6] is set for the hold factor a at 300 MHz, and a grows with the slot at
-lower LO. At 350 MHz the slow corners give 36.6-36.9 dB, with the phase generator's
-even/odd width error at 1.75 GHz (pending `eo_width`). The binding rows are at 300 MHz;
-the band is the model's, not measured on transistors.
+lower LO. At 350 MHz the model gives 36.6-36.9 dB at the slow corners, with the phase
+generator's even/odd width error at 1.75 GHz (pending `eo_width`), but on transistors
+HRR3 falls below 35 dB at ss_cold and ss_hot, as it does at 170 MHz at ff_cold. The
+model overstates HRR3 at the top of the band. The binding rows are at 300 MHz.
 
 ![HRR3 and HRR7 against LO](plots/model_band_hrr.png)
 ![Conversion gain against LO](plots/model_band_cg.png)
@@ -178,6 +179,10 @@ sequencer flop but the en synchroniser off; the power-down current is reached wi
 ~100 ns (`powerdown`: 6.16 uA at ff_hot with both clocks still running, 2.18 uA at
 tt). rst_n low takes the sequencer to OFF at once.
 
+The phases are not held while clk5 stops in RUN. At ff_hot every phase is high by the
+end of a 5 us stop, which closes every switch and shorts the hold capacitors, so the
+basebands are invalid during a stop and settle again after clk5 restarts.
+
 ![The five basebands through an enable](plots/enable_basebands.png)
 ![Switch gates over one LO period](plots/phases.png)
 
@@ -192,9 +197,8 @@ tt). rst_n low takes the sequencer to OFF at once.
   is linear" and "Rejection against the input level"; docs/runs/levels.md).
 - Not measured: the 5th and 9th harmonic responses (passed by design, left to the RF
   filter), out-of-band blocking, IIP2, the trims' range (every figure is at code
-  1000), LO above 350 or below 170 MHz, and the transistor HRR at LOs other than
-  300 MHz (the band is the model's). The model's agreement with a transistor transient
-  over mismatch is measured for the worst sample only, outside CI (`make
+  1000), and LO above 350 or below 170 MHz. The model's agreement with a transistor
+  transient over mismatch is measured for the worst sample only, outside CI (`make
   mismatch-tran`).
 
 ![The drawn core](npath_core_layout.png)

@@ -11,7 +11,7 @@ item stands in `signoff/pending` with its reason.
 | id | fix | shown by | state |
 |---|---|---|---|
 | R1 | five bias-only units on taps A and C, so all three taps draw 13 units of current: equal output common mode, drain capacitance and pole | row `tap_cm` (`taps.cm_spread_mv` <= 5 mV, every corner); rows `hrr3` at every corner | built: `cells/taps.spice`, `benches/taps.sp` |
-| R2 | ring A self-correcting (stage 0 takes NOR of stages 0-3), ring B samples ring A on the falling edge, ring_load forces A0 = B0 = 1, the gate idles low, phases low while gated | `cells/phasegen.spice`; row `pause_order` (`benches/pause.sp`: clk5 held low 5 us, then high 5 us, in RUN at ff_hot; phases resume in order); rows `late_clk5_settle`, `late_clk5_function` (`benches/late_clk5.sp`, whole circuit at ff_hot, clk5 starting 2 us after en) | built; open find: with clk5 held high at ff_hot ph2 and ph9 stay high together during the hold (design notes) |
+| R2 | ring A self-correcting (stage 0 takes NOR of stages 0-3), ring B samples ring A on the falling edge, ring_load forces A0 = B0 = 1, the gate idles low, phases low while gated | `cells/phasegen.spice`; row `pause_order` (`benches/pause.sp`: clk5 held low 5 us, then high 5 us, in RUN at ff_hot; phases resume in order); rows `late_clk5_settle`, `late_clk5_function` (`benches/late_clk5.sp`, whole circuit at ff_hot, clk5 starting 2 us after en) | built; open find: with clk5 stopped in RUN at ff_hot every phase is high by the end of each hold (design notes) |
 | R3 | every sequencer flop but the en synchroniser behind a kit clock gate (sg13g2_lgcp_1) in OFF; powerdown bench with clk50 and clk5 running | `rtl/seq.sv`; row `powerdown_current` from `benches/powerdown.sp`, both clocks running; the LNA's header and the bias core's drain switch (`cells/lna.spice`, `cells/bias.spice`) | built; the row is met at ff_hot (6.16 uA in a `signoff sim` of the powerdown bench; the whole run's figure is in the README) |
 | R4 | one mismatch command per sample on `kabir_fold_analog`, block runs in decks with the leaves in the same order; the closed form takes tap gains per tone, line impedance, switch resistances, edge times | `cells/kabir_fold_analog.spice` fixes the instance order; `kabir/closedform.py` takes per-tone tap gains, line capacitance, sixty switch resistances and edge times (tests in `tests/test_closedform.py`); the `mismatch` command bench (`kabir/mismatch.py`, row `hrr3_mismatch`, 16 samples at tt); the per-sample two-tone transient by `make mismatch-tran` (docs/runs/mismatch-tran.md); the seed test `tests/test_seed.py` (one device's mismatch equal in a block deck and the transient deck of one seed, different for another); each sample also runs the real-number model on its block runs (`model_hrr3_db`, row `model_hrr3_worst`) | `hrr3_mismatch` and `model_hrr3_worst` built and measured in CI; the transient's stretch row is measured outside CI for chosen seeds (its 16 samples would take 4-5 CPU-hours; pending `mismatch_stretch_rows`) |
 | R5 | R_on ~30% of R_load + R_on (drive ~2 mW); 16 mismatch samples; one start for the three tones in `mixer`; a timed tt transient first | switch W = 10 um in `cells/npath_core.spice` (31% at ss_hot, from `docs/tables-gmid.md`); row `supply_power`; the timed transient and the CI time table in `docs/ci-time.md` | built |
